@@ -1,0 +1,35 @@
+# dac10 build and check targets
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dac10.toml
+
+.PHONY: all logic sim-function test signoff clean
+
+all: logic
+
+# Compile the sequencer for ngspice's d_cosim
+logic: build/rtl/dac_logic.vvp
+
+build/rtl/dac_logic.vvp: rtl/dac_logic.sv rtl/dac_logic_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s dac_logic_cosim -o $@ $^
+
+# Run the typical function bench and plot VOUT against code
+sim-function: logic
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(PYTHON) scripts/plot_function.py build/signoff/dac10.sim.function/spec/function/tt doc/figures/function_tt.png
+
+# Unit tests of the project's own measurement code and logic
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off on every configuration
+signoff: logic
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/wip_*) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
