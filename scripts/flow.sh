@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# Sequencer through the stock OpenROAD flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}
+mkdir -p "$work"
+cd "$work"
+export PROJECT_ROOT=$root
+export NUM_CORES=${NUM_CORES:-$(nproc)}
+export TMPDIR=/tmp
+libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Run the flow to a routed database
+echo "flow: synthesis to routing in $work"
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" > flow.log 2>&1; then
+  tail -30 flow.log >&2
+  echo "error: the flow failed, see $work/flow.log" >&2
+  exit 1
+fi
+results=$work/results/sky130hd/dac_logic/base
+export FINAL_ODB=$results/6_final.odb FINAL_SPEF=$results/6_final.spef
+for file in "$FINAL_ODB" "$FINAL_SPEF"; do
+  [ -s "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
+done
+
+# Time the routed database one corner at a time
+worst_setup=""
+worst_hold=""
+for corner in slow:sky130_fd_sc_hd__ss_100C_1v60 fast:sky130_fd_sc_hd__ff_n40C_1v95; do
+  export CORNER_NAME=${corner%%:*} CORNER_LIB=$libs/${corner#*:}.lib
+  echo "flow: timing at the $CORNER_NAME corner"
+  openroad -exit -no_init -no_splash "$root/flow/report_slack.tcl" > "slack_$CORNER_NAME.log" 2>&1 \
+    || { tail -20 "slack_$CORNER_NAME.log" >&2; exit 1; }
+  line=$(grep "^corner $CORNER_NAME setup" "slack_$CORNER_NAME.log") \
+    || { echo "error: no slack line at $CORNER_NAME" >&2; exit 1; }
+  echo "$line"
+  read -r _ _ _ setup _ hold <<< "$line"
+  worst_setup=$(python3 -c "print(min(float(x) for x in '$worst_setup $setup'.split()))")
+  worst_hold=$(python3 -c "print(min(float(x) for x in '$worst_hold $hold'.split()))")
+done
+
+# Count routing violations from the detailed router's metrics
+violations=$(python3 - "$work/logs/sky130hd/dac_logic/base/5_2_route.json" <<'PYTHON'
+import json, sys
+metrics = json.load(open(sys.argv[1]))
+print(metrics["detailedroute__route__drc_errors"] + metrics["detailedroute__antenna__violating__nets"])
+PYTHON
+)
+
+echo "setup_slack_ns = $worst_setup"
+echo "hold_slack_ns = $worst_hold"
+echo "route_violations = $violations"
