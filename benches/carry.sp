@@ -60,6 +60,9 @@ RTEST test_out 0 10meg
 .control
 set num_threads=1
 
+* Vectors belong to the plot of each operating point, so the taps are kept
+* in control variables.
+
 * code 86
 alterparam b1=1
 alterparam b2=1
@@ -67,7 +70,7 @@ alterparam b4=1
 alterparam b6=1
 reset
 op
-let tap86 = v(xcore.tap)
+set tap86 = $&v(xcore.tap)
 
 * code 938
 alterparam b0=0
@@ -82,7 +85,7 @@ alterparam b8=1
 alterparam b9=1
 reset
 op
-let tap938 = v(xcore.tap)
+set tap938 = $&v(xcore.tap)
 
 * code 511
 alterparam b0=1
@@ -97,8 +100,8 @@ alterparam b8=1
 alterparam b9=0
 reset
 op
-let tap511 = v(xcore.tap)
-let vs511 = v(xcore.vs)
+set tap511 = $&v(xcore.tap)
+set vs511 = $&v(xcore.vs)
 
 * code 512
 alterparam b0=0
@@ -113,15 +116,15 @@ alterparam b8=0
 alterparam b9=1
 reset
 op
-let tap512 = v(xcore.tap)
+set tap512 = $&v(xcore.tap)
 
 * carry step against the endpoint LSB of the tap
-let lsb = (tap938 - tap86) / (938 - 86)
-let step = (tap512 - tap511) / lsb
+let lsb = ($tap938 - $tap86) / (938 - 86)
+let step = ($tap512 - $tap511) / lsb
 let switch_error = step - 1
 let lsb_uv = lsb * 1e6
 echo "endpoint_lsb_uv = $&lsb_uv"
-echo "vs_v = $&vs511"
+echo "vs_v = $vs511"
 echo "switch_error_lsb = $&switch_error"
 .endc
 .end

@@ -17,47 +17,47 @@ VREFSRC vref_src 0 pwl(0 0 10u {vref})
 RREF vref_src vref 2
 IBIAS avdd ibias pwl(0 0 10u 5u)
 
-* code 300 while the sequence runs, then the 20 sequence codes held 8 us each from 210 us
-VC0 c0_src 0 pwl(0 0 10u 0 218u 0 218.001u {vdd} 234u {vdd} 234.001u 0 242u 0 242.001u {vdd}
-+ 250u {vdd} 250.001u 0 258u 0 258.001u {vdd} 266u {vdd} 266.001u 0 274u 0 274.001u {vdd} 282u
-+ {vdd} 282.001u 0 290u 0 290.001u {vdd} 298u {vdd} 298.001u 0 306u 0 306.001u {vdd} 314u {vdd}
-+ 314.001u 0 322u 0 322.001u {vdd} 330u {vdd} 330.001u 0 338u 0 338.001u {vdd} 346u {vdd}
-+ 346.001u 0 354u 0 354.001u {vdd} 362u {vdd} 362.001u 0)
+* code 300 while the sequence runs, then the 20 sequence codes held 4 us each from 212 us
+VC0 c0_src 0 pwl(0 0 10u 0 216u 0 216.001u {vdd} 224u {vdd} 224.001u 0 228u 0 228.001u {vdd}
++ 232u {vdd} 232.001u 0 236u 0 236.001u {vdd} 240u {vdd} 240.001u 0 244u 0 244.001u {vdd} 248u
++ {vdd} 248.001u 0 252u 0 252.001u {vdd} 256u {vdd} 256.001u 0 260u 0 260.001u {vdd} 264u {vdd}
++ 264.001u 0 268u 0 268.001u {vdd} 272u {vdd} 272.001u 0 276u 0 276.001u {vdd} 280u {vdd}
++ 280.001u 0 284u 0 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC0 c0_src code0 1k
-VC1 c1_src 0 pwl(0 0 10u 0 234u 0 234.001u {vdd} 250u {vdd} 250.001u 0 258u 0 258.001u {vdd}
-+ 266u {vdd} 266.001u 0 274u 0 274.001u {vdd} 282u {vdd} 282.001u 0 290u 0 290.001u {vdd} 298u
-+ {vdd} 298.001u 0 306u 0 306.001u {vdd} 314u {vdd} 314.001u 0 322u 0 322.001u {vdd} 330u {vdd}
-+ 330.001u 0 338u 0 338.001u {vdd} 346u {vdd} 346.001u 0 354u 0 354.001u {vdd} 362u {vdd}
-+ 362.001u 0)
+VC1 c1_src 0 pwl(0 0 10u 0 224u 0 224.001u {vdd} 232u {vdd} 232.001u 0 236u 0 236.001u {vdd}
++ 240u {vdd} 240.001u 0 244u 0 244.001u {vdd} 248u {vdd} 248.001u 0 252u 0 252.001u {vdd} 256u
++ {vdd} 256.001u 0 260u 0 260.001u {vdd} 264u {vdd} 264.001u 0 268u 0 268.001u {vdd} 272u {vdd}
++ 272.001u 0 276u 0 276.001u {vdd} 280u {vdd} 280.001u 0 284u 0 284.001u {vdd} 288u {vdd}
++ 288.001u 0)
 RC1 c1_src code1 1k
-VC2 c2_src 0 pwl(0 0 10u {vdd} 210u {vdd} 210.001u 0 250u 0 250.001u {vdd} 266u {vdd} 266.001u 0
-+ 274u 0 274.001u {vdd} 282u {vdd} 282.001u 0 290u 0 290.001u {vdd} 298u {vdd} 298.001u 0 306u 0
-+ 306.001u {vdd} 314u {vdd} 314.001u 0 322u 0 322.001u {vdd} 330u {vdd} 330.001u 0 338u 0
-+ 338.001u {vdd} 346u {vdd} 346.001u 0 354u 0 354.001u {vdd} 362u {vdd} 362.001u 0)
+VC2 c2_src 0 pwl(0 0 10u {vdd} 212u {vdd} 212.001u 0 232u 0 232.001u {vdd} 240u {vdd} 240.001u 0
++ 244u 0 244.001u {vdd} 248u {vdd} 248.001u 0 252u 0 252.001u {vdd} 256u {vdd} 256.001u 0 260u 0
++ 260.001u {vdd} 264u {vdd} 264.001u 0 268u 0 268.001u {vdd} 272u {vdd} 272.001u 0 276u 0
++ 276.001u {vdd} 280u {vdd} 280.001u 0 284u 0 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC2 c2_src code2 1k
-VC3 c3_src 0 pwl(0 0 10u {vdd} 210u {vdd} 210.001u 0 266u 0 266.001u {vdd} 282u {vdd} 282.001u 0
-+ 290u 0 290.001u {vdd} 298u {vdd} 298.001u 0 306u 0 306.001u {vdd} 314u {vdd} 314.001u 0 322u 0
-+ 322.001u {vdd} 330u {vdd} 330.001u 0 338u 0 338.001u {vdd} 346u {vdd} 346.001u 0 354u 0
-+ 354.001u {vdd} 362u {vdd} 362.001u 0)
+VC3 c3_src 0 pwl(0 0 10u {vdd} 212u {vdd} 212.001u 0 240u 0 240.001u {vdd} 248u {vdd} 248.001u 0
++ 252u 0 252.001u {vdd} 256u {vdd} 256.001u 0 260u 0 260.001u {vdd} 264u {vdd} 264.001u 0 268u 0
++ 268.001u {vdd} 272u {vdd} 272.001u 0 276u 0 276.001u {vdd} 280u {vdd} 280.001u 0 284u 0
++ 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC3 c3_src code3 1k
-VC4 c4_src 0 pwl(0 0 10u 0 282u 0 282.001u {vdd} 298u {vdd} 298.001u 0 306u 0 306.001u {vdd}
-+ 314u {vdd} 314.001u 0 322u 0 322.001u {vdd} 330u {vdd} 330.001u 0 338u 0 338.001u {vdd} 346u
-+ {vdd} 346.001u 0 354u 0 354.001u {vdd} 362u {vdd} 362.001u 0)
+VC4 c4_src 0 pwl(0 0 10u 0 248u 0 248.001u {vdd} 256u {vdd} 256.001u 0 260u 0 260.001u {vdd}
++ 264u {vdd} 264.001u 0 268u 0 268.001u {vdd} 272u {vdd} 272.001u 0 276u 0 276.001u {vdd} 280u
++ {vdd} 280.001u 0 284u 0 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC4 c4_src code4 1k
-VC5 c5_src 0 pwl(0 0 10u {vdd} 210u {vdd} 210.001u 0 298u 0 298.001u {vdd} 314u {vdd} 314.001u 0
-+ 322u 0 322.001u {vdd} 330u {vdd} 330.001u 0 338u 0 338.001u {vdd} 346u {vdd} 346.001u 0 354u 0
-+ 354.001u {vdd} 362u {vdd} 362.001u 0)
+VC5 c5_src 0 pwl(0 0 10u {vdd} 212u {vdd} 212.001u 0 256u 0 256.001u {vdd} 264u {vdd} 264.001u 0
++ 268u 0 268.001u {vdd} 272u {vdd} 272.001u 0 276u 0 276.001u {vdd} 280u {vdd} 280.001u 0 284u 0
++ 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC5 c5_src code5 1k
-VC6 c6_src 0 pwl(0 0 10u 0 314u 0 314.001u {vdd} 330u {vdd} 330.001u 0 338u 0 338.001u {vdd}
-+ 346u {vdd} 346.001u 0 354u 0 354.001u {vdd} 362u {vdd} 362.001u 0)
+VC6 c6_src 0 pwl(0 0 10u 0 264u 0 264.001u {vdd} 272u {vdd} 272.001u 0 276u 0 276.001u {vdd}
++ 280u {vdd} 280.001u 0 284u 0 284.001u {vdd} 288u {vdd} 288.001u 0)
 RC6 c6_src code6 1k
-VC7 c7_src 0 pwl(0 0 10u 0 330u 0 330.001u {vdd} 346u {vdd} 346.001u 0 354u 0 354.001u {vdd}
-+ 362u {vdd} 362.001u 0)
+VC7 c7_src 0 pwl(0 0 10u 0 272u 0 272.001u {vdd} 280u {vdd} 280.001u 0 284u 0 284.001u {vdd}
++ 288u {vdd} 288.001u 0)
 RC7 c7_src code7 1k
-VC8 c8_src 0 pwl(0 0 10u {vdd} 210u {vdd} 210.001u 0 346u 0 346.001u {vdd} 362u {vdd} 362.001u
+VC8 c8_src 0 pwl(0 0 10u {vdd} 212u {vdd} 212.001u 0 280u 0 280.001u {vdd} 288u {vdd} 288.001u
 + 0)
 RC8 c8_src code8 1k
-VC9 c9_src 0 pwl(0 0 10u 0 210u 0 210.001u {vdd} 354u {vdd} 354.001u 0 362u 0 362.001u {vdd})
+VC9 c9_src 0 pwl(0 0 10u 0 212u 0 212.001u {vdd} 284u {vdd} 284.001u 0 288u 0 288.001u {vdd})
 RC9 c9_src code9 1k
 
 * trim at zero (64)
@@ -70,8 +70,8 @@ RT3 trim3 0 1k
 RT4 trim4 0 1k
 RT5 trim5 0 1k
 
-* test mode from 41 us to 209 us, tester clock 250 kHz
-VTE te_src 0 pwl(0 0 41u 0 41.001u {vdd} 209u {vdd} 209.001u 0)
+* test mode from 41 us to 211 us, tester clock 250 kHz
+VTE te_src 0 pwl(0 0 41u 0 41.001u {vdd} 211u {vdd} 211.001u 0)
 RTE te_src test_en 1k
 VCK ck_src 0 pulse(0 {vdd} 2u 1n 1n 1.999u 4u)
 RCK ck_src tclk 1k
@@ -88,8 +88,8 @@ RTEST test_out 0 10meg
 .control
 set num_threads=1
 save v(vout) v(test_out) v(vref_src) v(xdac.xcore.tap) v(xdac.xcore.fb)
-tran 20n 370u
-meas tran vref_v find v(vref_src) at=369u
+tran 50n 292u
+meas tran vref_v find v(vref_src) at=291u
 let lsb = vref_v / 1024
 let tap_lsb = vref_v / 2048
 
@@ -105,7 +105,7 @@ compose carry_codes values 512 513 513 514 515 516 519 520 527 528 543 544 575 5
 let index = 0
 while index < 20
   let t_seq = 57.8e-6 + 8e-6 * index
-  let t_sweep = 217.8e-6 + 8e-6 * index
+  let t_sweep = 215.8e-6 + 4e-6 * index
   meas tran value find v(vout) at=$&t_seq
   let seq_out[$&index] = value
   meas tran value find v(test_out) at=$&t_seq

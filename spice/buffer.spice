@@ -1,0 +1,75 @@
+* Output buffer, gain of 2
+
+.subckt buffer INP OUT FB IB AVDD VSS
+
+* bias diode, two lvt units of 2.5 uA
+* lvt keeps IB at 1 V or more above VSS at 1.62 V and -40 C
+XPB1 IB IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPB2 IB IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* tail, 8 units for 20 uA
+XPT TAIL IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=8
+
+* sink gate bias, 2.5 uA into 1/8 of a folding sink
+XPB3 VBN IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 as=0.73 ad=0.73 ps=6.58 pd=6.58
+
+* NMOS cascode gate, long diode puts the folding nodes near 0.3 V
+XPB4 VBNC IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNB2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output sink gate, dense enough to stay saturated at 0.1 V out
+XPB6 VBO IB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XNB4 VBO VBO VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=2 as=4.87 ad=4.87 ps=34.18 pd=34.18
+
+* PMOS cascode gate
+* The diode runs at four times the mirror's current density, so the mirror
+* keeps about 1.4 times its saturation voltage at every corner.
+XNB3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 as=0.73 ad=0.73 ps=6.58 pd=6.58
+XPB5 VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* input pair, 255 um2 each for offset
+* n-well at AVDD, whose body effect keeps the pair saturated at 0.05 V in
+XP1A XA FBG TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=170 l=1.5 as=24.65 ad=24.65 ps=172 pd=172
+XP1B XB INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=170 l=1.5 as=24.65 ad=24.65 ps=172 pd=172
+
+* folding sinks, 20 uA each, 100 um2 for offset
+XN1A XA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XN1B XB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* NMOS cascodes
+XN2A D1 VBNC XA VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XN2B O1 VBNC XB VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* PMOS cascode mirror, 144 um2 each for offset
+XP3A Y1A D1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
+XP3B Y1B D1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
+XP4A D1 VBPC Y1A AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 as=46.4 ad=46.4 ps=320.58 pd=320.58
+XP4B O1 VBPC Y1B AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 as=46.4 ad=46.4 ps=320.58 pd=320.58
+
+* output stage, 60 uA sink
+* A narrow output device keeps O1 low enough for the PMOS cascode at ff_hot
+* and 0.1 V out, and still leaves 0.15 V of Vsd margin at 1.1 V out and 1.62 V.
+XP6 OUT O1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=2.32 ad=2.32 ps=20 pd=20
+XN7 OUT VBO VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401 pd=401
+
+* Miller compensation, 3 pF for 6.7 V/us at 20 uA, 5 kOhm nulling resistor
+XRZ O1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* feedback network, two 20 kOhm units each side
+XRF1 OUT RF VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
+XRF2 RF FB VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
+XRG1 FB RG VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
+XRG2 RG VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
+
+* metal strap from the divider tap to the pair gate
+* The loop bench opens this strap to break the loop, so keep its name.
+RSTRAP FB FBG sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+* estimated wire load
+CWOUT OUT VSS 50f
+CWFB FB VSS 20f
+CWO1 O1 VSS 10f
+
+.ends buffer
