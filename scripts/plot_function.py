@@ -62,7 +62,7 @@ def main(argv=None):
     top.plot([instant * 1e6 for _, instant in SAMPLES], vout, "o")
     top.set_xlabel("time (us)")
     top.set_ylabel("VOUT (V)")
-    top.set_title("dac10 function bench, schematic, tt")
+    top.set_title("dac10 function bench, schematic, tt\n(run: signoff sim signoff/dac10.toml function --corner tt)", fontsize=9)
     bottom.bar([str(code) for code in codes], error)
     bottom.axhline(4, color="red", linewidth=0.8)
     bottom.axhline(-4, color="red", linewidth=0.8)

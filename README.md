@@ -1,0 +1,109 @@
+# dac10
+
+dac10 is a 10-bit voltage-output DAC hard macro for SKY130 microcontrollers. An
+R-2R ladder of res_high_po resistors is switched between VREF and ground, a
+shunt resistor halves its output, and a two-stage Miller buffer with a gain of 2
+drives the pin from 0.1 V to 1.1 V into 10 pF in parallel with 5 kOhm.
+
+The ladder is never trimmed. Its linearity rests on split switch drive: the
+ground switch of every leg takes its gate drive from a separate rail VS, and a
+replica loop servoes VS until a ground switch has exactly the on-resistance of
+a VREF switch. The buffer's offset is trimmed by a 7-bit current DAC, and a
+sequencer steps the ladder through its ten carries for the production tester.
+
+```
+ CODE[9:0] --+
+ TEST_EN ----+ dac_logic -- code_sel[9:0] --> switch_driver x11 --> ladder_array -- TAP --> buffer x2 --> VOUT
+ TCLK -------+     | mux_en                  AVDD rail | VS rail       |             |  ^      10 pF || 5 kOhm
+                   v                                    |               |   trim_dac -+--+ (TAP and FB)
+               test_mux <------------------------------------------ TAP +      ^ TRIM[6:0]
+                   +--> TEST_OUT              vs_replica --> vs_ota --> VS (cap_mim_m3_1)
+ IBIAS --> bias --> buffer, vs_ota, trim_dac                    VREF -- ladder, replica
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CODE[9:0] | in | AVDD CMOS | Output code, VOUT = VREF x code / 1024 |
+| TRIM[6:0] | in | AVDD CMOS | Offset trim, offset binary, 64 is zero, about 0.3 LSB a step |
+| TEST_EN | in | AVDD CMOS | High runs the carry sequence, connects TAP to TEST_OUT and switches the trim currents off |
+| TCLK | in | AVDD CMOS | 250 kHz tester clock, used only in test mode |
+| IBIAS | in | 5 uA into the pin | Bias current from AVDD |
+| VREF | in | 1.2 V | Reference, low impedance |
+| AVDD, AVSS | supply | 1.62 V to 1.98 V | The only supply, also for the logic |
+| VOUT | out | 0.1 V to 1.1 V | Buffered output |
+| TEST_OUT | out | 0.05 V to 0.55 V | Ladder tap in test mode |
+
+## Results
+
+All figures come from the schematic (no layout is drawn yet), from one run of
+`signoff run signoff/dac10.toml` on this commit's netlists, at the five corners
+tt, ss_cold, ff_hot, sf_cold and fs_cold. Worst is the worst corner or sample.
+The linearity rows need the error model, which is not built yet, and stand
+open in `signoff/pending` with the buffer's gain.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.57 LSB | sf_cold | schematic |
+| Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | schematic |
+| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.49 LSB | sf_cold | schematic |
+| Offset at code 128 before trim, 10 seeds (quoted) | none | -5.7 to 1.2 LSB | all corners | schematic |
+| Buffer input offset before trim, sigma of 30 seeds | at most 2.3 mV | 1.18 mV | tt | schematic |
+| Trim span, code 0 to 127 at 27 C and 1.8 V | at least 31.75 LSB | 32.8 LSB | ff_hot | schematic |
+| Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.42 us | ss_cold | schematic |
+| Settling of the falling step (printed) | at most 2 us | 0.54 us | fs_cold | schematic |
+| Supply current at code 512, load excluded | at most 350 uA | 199 uA | tt | schematic |
+| Test-mode carry steps against a static sweep | at most 0.2 LSB | 0.001 LSB | tt | schematic |
+| TEST_OUT against the ideal tap in test mode | at most 0.5 LSB of the tap | 0.21 LSB | tt | schematic |
+| Replica-loop OTA gain | at least 70 dB (ss_cold), 85 dB (all) | 91.9 dB | fs_cold | schematic |
+| Replica-loop phase margin | at least 45 deg | 81.6 deg | sf_cold | schematic |
+| VS rail | 0.75 V to AVDD | 0.83 V | sf_cold | schematic |
+| Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 56.5 deg | fs_cold | schematic |
+| Buffer open-loop gain | at least 75 dB | 65.2 dB (missed) | ff_hot | schematic |
+| Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus | RTL |
+| Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.13 ns | fast | routed |
+| DNL, INL, model agreement | 0.9, 1.5, 0.2 LSB | not built | | model |
+
+The function bench at typical gives the plot below.
+
+![VOUT of the function bench at tt](doc/figures/function_tt.png)
+
+## Getting started
+
+You need the machine's `signoff` command, ngspice 45 with XSPICE and d_cosim,
+Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME`, and Python 3 with the packages in `requirements.txt`. `signoff`
+is the project's sign-off: it runs every bench at every corner and holds each
+figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failure stands in
+`signoff/pending`.
+
+Run the typical function bench and plot VOUT against code into
+`doc/figures/function_tt.png`:
+
+    make sim-function
+
+Run the tests:
+
+    make test
+
+Run the whole sign-off, as CI does:
+
+    make signoff
+
+While you work on one block, run one bench at one corner, for example
+`signoff sim signoff/dac10.toml carry --corner ss_cold`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | One subcircuit a file, with dac_core and dac10 above the leaf blocks |
+| rtl/ | The sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches, one a figure group |
+| tb/ | Icarus testbenches of the sequencer |
+| flow/ | Stock OpenROAD flow settings for the sequencer |
+| signoff/ | Sign-off configuration, locked limits, open items |
+| doc/ | Design review, design notes, figures |
+| tests/ | pytest tests and planted faults |
