@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the function bench: VOUT against time and the error at each sampled code."""
+"""Plot the function bench: VOUT against time and code, and the error at each sampled code."""
 
 import argparse
 import pathlib
@@ -57,17 +57,23 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
-    top.plot(time * 1e6, value, linewidth=1)
-    top.plot([instant * 1e6 for _, instant in SAMPLES], vout, "o")
-    top.set_xlabel("time (us)")
-    top.set_ylabel("VOUT (V)")
-    top.set_title("dac10 function bench, schematic, tt\n(run: signoff sim signoff/dac10.toml function --corner tt)", fontsize=9)
-    bottom.bar([str(code) for code in codes], error)
-    bottom.axhline(4, color="red", linewidth=0.8)
-    bottom.axhline(-4, color="red", linewidth=0.8)
-    bottom.set_xlabel("code")
-    bottom.set_ylabel("error (LSB)")
+    figure, (trace, transfer, errors) = plt.subplots(3, 1, figsize=(6.4, 7.6))
+    trace.plot(time * 1e6, value, linewidth=1)
+    trace.plot([instant * 1e6 for _, instant in SAMPLES], vout, "o")
+    trace.set_xlabel("time (us)")
+    trace.set_ylabel("VOUT (V)")
+    trace.set_title("dac10 function bench, schematic, tt\n"
+                    "(run: signoff sim signoff/dac10.toml function --corner tt)", fontsize=9)
+    transfer.plot([0, 1023], [0, 1023 * VREF / 1024], linewidth=0.8, color="gray", label="VREF x code / 1024")
+    transfer.plot(codes, vout, "o", label="sampled VOUT")
+    transfer.set_xlabel("code")
+    transfer.set_ylabel("VOUT (V)")
+    transfer.legend(fontsize=8)
+    errors.bar([str(code) for code in codes], error)
+    errors.axhline(4, color="red", linewidth=0.8)
+    errors.axhline(-4, color="red", linewidth=0.8)
+    errors.set_xlabel("code")
+    errors.set_ylabel("error (LSB)")
     figure.tight_layout()
     pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output, dpi=90)
