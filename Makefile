@@ -25,11 +25,15 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration
+# Every configuration runs even after one fails, and the target fails at the end.
 signoff: logic
+	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/wip_*) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -12,6 +12,6 @@ export PLACE_DENSITY = 0.6
 
 # Time both corners in the flow's repairs
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+include $(PROJECT_ROOT)/flow/corners.mk
+export SLOW_LIB_FILES FAST_LIB_FILES
 export HOLD_SLACK_MARGIN = 0.1

@@ -9,7 +9,7 @@ cd "$work"
 export PROJECT_ROOT=$root
 export NUM_CORES=${NUM_CORES:-$(nproc)}
 export TMPDIR=/tmp
-libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+source "$root/flow/corners.mk"
 
 # Run the flow to a routed database
 echo "flow: synthesis to routing in $work"
@@ -27,8 +27,8 @@ done
 # Time the routed database one corner at a time
 worst_setup=""
 worst_hold=""
-for corner in slow:sky130_fd_sc_hd__ss_100C_1v60 fast:sky130_fd_sc_hd__ff_n40C_1v95; do
-  export CORNER_NAME=${corner%%:*} CORNER_LIB=$libs/${corner#*:}.lib
+for corner in "slow:$SLOW_LIB_FILES" "fast:$FAST_LIB_FILES"; do
+  export CORNER_NAME=${corner%%:*} CORNER_LIB=${corner#*:}
   echo "flow: timing at the $CORNER_NAME corner"
   openroad -exit -no_init -no_splash "$root/flow/report_slack.tcl" > "slack_$CORNER_NAME.log" 2>&1 \
     || { tail -20 "slack_$CORNER_NAME.log" >&2; exit 1; }
