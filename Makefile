@@ -4,6 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dac10.toml
 
+# Every configuration in signoff/, which the limits files are not: each is included by one
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: all logic sim-function test signoff clean
 
 all: logic
@@ -28,8 +31,7 @@ test: logic
 # Every configuration runs even after one fails, and the target fails at the end.
 signoff: logic
 	status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/wip_*) continue ;; esac; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
