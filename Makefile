@@ -7,7 +7,7 @@ CONFIG := signoff/dac10.toml
 # Every configuration in signoff/, which the limits files are not: each is included by one
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic sim-function test signoff clean
+.PHONY: all logic sim-function crossings test signoff clean
 
 all: logic
 
@@ -22,6 +22,10 @@ build/rtl/dac_logic.vvp: rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 sim-function: logic
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/dac10.sim.function/spec/function/tt doc/figures/function_tt.png
+
+# Run the shortest bench of each block at the crossings of the ranges, outside CI
+crossings: logic
+	bash scripts/crossings.sh
 
 # Unit tests of the project's own measurement code and logic
 test: logic

@@ -48,9 +48,11 @@ XP4A D1 VBPC Y1A AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 as=46.4 ad=46.4 ps=3
 XP4B O1 VBPC Y1B AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 as=46.4 ad=46.4 ps=320.58 pd=320.58
 
 * output stage, 60 uA sink
-* A narrow output device keeps O1 low enough for the PMOS cascode at ff_hot
-* and 0.1 V out, and still leaves 0.15 V of Vsd margin at 1.1 V out and 1.62 V.
-XP6 OUT O1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=2.32 ad=2.32 ps=20 pd=20
+* The output device is a standard-Vt pfet_01v8, whose higher Vsg keeps O1 low
+* enough for the PMOS cascode at ff_hot and 0.1 V out. It is wide so that it
+* still sources 280 uA at 1.1 V out, 1.62 V and -40 C with O1 above the NMOS
+* cascodes' headroom.
+XP6 OUT O1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 as=17.4 ad=17.4 ps=124 pd=124
 XN7 OUT VBO VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401 pd=401
 
 * Miller compensation, 3 pF for 6.7 V/us at 20 uA, 5 kOhm nulling resistor

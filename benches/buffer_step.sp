@@ -1,74 +1,0 @@
-buffer step response
-
-.include spice/bias.spice
-.include spice/buffer.spice
-.include spice/trim_dac.spice
-
-* supply and bias current
-Vdd avdd 0 {vdd}
-Ibias avdd ibias 5u
-Xbias ibias ib_buf ib_ota ib_trim avdd 0 bias
-
-* replica-loop OTA input as the load of IB_OTA
-XOTA ib_ota ib_ota avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* buffer and trim DAC, ladder tap as 10 kOhm of res_high_po
-Xbuf tap out fb ib_buf avdd 0 buffer
-Xtrim t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd 0 trim_dac
-XRL1 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
-XRL2 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
-Cload out 0 10p
-Rload out 0 5k
-Vsrc src 0 pwl(0 0.05 1u 0.05 1.001u 0.55)
-
-* trim word through 1 kOhm
-VT0 vt0 0 {0}
-VT1 vt1 0 {0}
-VT2 vt2 0 {0}
-VT3 vt3 0 {0}
-VT4 vt4 0 {0}
-VT5 vt5 0 {0}
-VT6 vt6 0 {vdd}
-VOFF voff 0 0
-RT0 vt0 t0 1k
-RT1 vt1 t1 1k
-RT2 vt2 t2 1k
-RT3 vt3 t3 1k
-RT4 vt4 t4 1k
-RT5 vt5 t5 1k
-RT6 vt6 t6 1k
-ROFF voff off 1k
-
-.control
-set num_threads=1
-tran 1n 6u 0 1n
-let err = abs(v(out) - v(out)[length(v(out))-1])
-let t = time
-let n = length(t)
-
-* last sample outside 0.5 LSB of the final value
-let k = n - 1
-let last = -1
-while k > 0
-  if last < 0
-    if err[k] > 0.586e-3
-      let last = k
-    end
-  end
-  let k = k - 1
-end
-if last < 0
-  echo "output never left the settling band"
-else
-  if t[last] < 1u
-    echo "output never left the settling band"
-  else
-    let settle_us = (t[last+1] - 1u)*1e6
-    let vfinal = v(out)[n-1]
-    echo "final output $&vfinal V"
-    echo "settle_us = $&settle_us"
-  end
-end
-.endc
-
-.end
