@@ -95,6 +95,7 @@ def test_bench_reports_the_model(tmp_path, monkeypatch, capsys):
     assert int(figures["dnl_code"]) == code
     assert float(figures["inl_lsb"]) == pytest.approx(abs(worst_inl(tap)[0]), abs=1e-5)
     assert float(figures["carry_512_dnl_lsb"]) == pytest.approx(dnl(tap)[511], abs=1e-5)
+    assert float(figures["carry_512_transistor_lsb"]) == pytest.approx(dnl(tap)[511], abs=1e-5)
     assert float(figures["rn_minus_rp_ohm"]) == pytest.approx(np.mean(ladder.nmos - ladder.pmos), abs=1e-4)
     record = json.loads((tmp_path / "run" / "ladder_parameters.json").read_text())
     assert record["ladder"]["leg"] == pytest.approx(ladder.leg.tolist(), rel=1e-7)
