@@ -2,7 +2,7 @@
 
 ## Failure
 
-The linearity bench solves each leg's NMOS and PMOS resistance in every mismatch sample. Over 20 samples, the mean Rn − Rp spans −5.0 Ω to +13.3 Ω at tt and −12.2 Ω to +14.2 Ω over the five corners, while VS ranges from 0.77 V to 1.86 V and sits within 15 mV of AVDD in 5 of the 20 samples at tt. Each ohm of imbalance moves the 512 carry by about −0.002 LSB. In sample 4 at sf_cold, the worst case of the DNL record, 9.1 Ω of imbalance takes the 512 carry from −0.852 LSB (switches balanced in the model) to −0.873 LSB, against the 0.9 LSB limit.
+The linearity bench solves each leg's NMOS and PMOS resistance in every mismatch sample. Over 20 samples, the mean Rn − Rp spans −5.0 Ω to +13.3 Ω at tt and −12.2 Ω to +14.2 Ω over the five corners, while VS ranges from 0.77 V to 1.86 V and sits above AVDD − 0.1 V, out of regulation, in 5 of the 20 samples at tt. Each ohm of imbalance moves the 512 carry by about −0.002 LSB. In sample 4 at sf_cold, the worst case of the DNL record, 9.1 Ω of imbalance takes the 512 carry from −0.852 LSB (switches balanced in the model) to −0.873 LSB, against the 0.9 LSB limit.
 
 ## Cause
 
