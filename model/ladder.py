@@ -145,15 +145,11 @@ def nodal_system(ladder, bits):
     stamp(matrix, 1, None, 1 / termination_path(ladder))
     stamp(matrix, TAP, None, 1 / ladder.shunt)
 
-    # legs, to the pin or to ground by code
+    # legs, to the pin when the bit is set and to ground when it is clear
     leg = 1 / leg_path(ladder, bits)
     for k in range(BITS):
-        node = k + 1
-        on = bits[:, k]
-        matrix[:, node, node] += leg[:, k]
-        matrix[:, PIN, PIN] += np.where(on, leg[:, k], 0.0)
-        matrix[:, PIN, node] -= np.where(on, leg[:, k], 0.0)
-        matrix[:, node, PIN] -= np.where(on, leg[:, k], 0.0)
+        stamp(matrix, k + 1, PIN, np.where(bits[:, k], leg[:, k], 0.0))
+        stamp(matrix, k + 1, None, np.where(bits[:, k], 0.0, leg[:, k]))
 
     # reference behind its source resistance; with none the pin is held at VREF
     if ladder.source_resistance > 0:
