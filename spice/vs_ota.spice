@@ -8,27 +8,62 @@ XP_B IB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 XP_T1 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_T2 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* input pair, 1000 um2 each for a 0.3 mV offset budget
+* input pair, 4000 um2 a side
 * The lvt pair fits the 0.6 V input level at 1.62 V and -40 C, which the
-* standard pfet_01v8 (Vsg about 1.2 V there) cannot. Bodies go to the common
-* source to keep Vsg low.
-XP_1 X INP P P sky130_fd_pr__pfet_01v8_lvt w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
-XP_2 Y INN P P sky130_fd_pr__pfet_01v8_lvt w=100 l=10 as=29 ad=29 ps=200.58 pd=200.58
+* standard pfet_01v8 cannot. Bodies go to the common source to keep Vsg low.
+XP_1A X INP P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
+XP_1B X INP P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
+XP_2A Y INN P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
+XP_2B Y INN P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
 
-* mirror load, same area as the pair, long channel for gain
-XN_3 Y Y VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.58 pd=100.58
-XN_4 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.58 pd=100.58
+* mirror load, four stages of four units a side
+* The load is nfet_01v8_lvt at W/L = 0.4 so that it stays in strong inversion,
+* with a third of the pair's gm, while its Vgs leaves the pair 0.35 V of Vsd
+* at ff_hot and fs_cold. Kit bins end at L = 20 um, so length comes from stacking.
+XN_3_00 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_01 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_02 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_03 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_10 N3_1 Y N3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_11 N3_1 Y N3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_12 N3_1 Y N3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_13 N3_1 Y N3_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_20 N3_2 Y N3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_21 N3_2 Y N3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_22 N3_2 Y N3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_23 N3_2 Y N3_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_30 N3_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_31 N3_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_32 N3_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_3_33 N3_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_00 X Y N4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_01 X Y N4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_02 X Y N4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_03 X Y N4_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_10 N4_1 Y N4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_11 N4_1 Y N4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_12 N4_1 Y N4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_13 N4_1 Y N4_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_20 N4_2 Y N4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_21 N4_2 Y N4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_22 N4_2 Y N4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_23 N4_2 Y N4_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_30 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_31 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_32 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XN_4_33 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * second stage, 10 uA
-* W/L is four times the load's, so X rests at the load's Vgs.
-XN_6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 as=23.2 ad=23.2 ps=160.58 pd=160.58
+* W/L is four times the load's, so X rests near the load's Vgs.
+XN_6A OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XN_6B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XP_7A OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_7B OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_7C OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_7D OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* Miller capacitor, 1 pF
-XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Miller capacitor, 2 pF
+XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VS decoupling, 8 x 1.8 pF
 XC_L0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -42,6 +77,6 @@ XC_L7 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads
 CW_OUT OUT VSS 100f
-CW_X X VSS 10f
+CW_X X VSS 20f
 
 .ends vs_ota

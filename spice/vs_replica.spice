@@ -6,28 +6,80 @@
 XP_REP A VSS VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
 XN_REP B VS VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 
-* string of two 10R/3 halves, 9 uA (each half 6700 um2 for matching)
-XRSA_0 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSA_1 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSA_2 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSA_3 SA_3 M VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSB_0 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSB_1 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSB_2 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
-XRSB_3 SB_3 B VSS sky130_fd_pr__res_high_po w=5.73 l=292.97
+* string halves of 6.6 kohm, 90 uA
+* The pair runs at four times the largest leg current, so each finger drops
+* about 7 mV. Each half is five stages of five parallel units (16,500 um2),
+* which holds its ratio error times 0.3 V near 0.07 mV.
+XRSA_00 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_01 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_02 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_03 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_04 A SA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_10 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_11 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_12 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_13 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_14 SA_1 SA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_20 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_21 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_22 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_23 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_24 SA_2 SA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_30 SA_3 SA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_31 SA_3 SA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_32 SA_3 SA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_33 SA_3 SA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_34 SA_3 SA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_40 SA_4 M VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_41 SA_4 M VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_42 SA_4 M VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_43 SA_4 M VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSA_44 SA_4 M VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
 
-* divider of two 4R halves, 7.5 uA (each half 8060 um2)
+XRSB_00 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_01 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_02 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_03 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_04 M SB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_10 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_11 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_12 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_13 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_14 SB_1 SB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_20 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_21 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_22 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_23 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_24 SB_2 SB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_30 SB_3 SB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_31 SB_3 SB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_32 SB_3 SB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_33 SB_3 SB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_34 SB_3 SB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_40 SB_4 B VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_41 SB_4 B VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_42 SB_4 B VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_43 SB_4 B VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+XRSB_44 SB_4 B VSS sky130_fd_pr__res_high_po w=5.73 l=114.87
+
+* divider halves of 120 kohm, 5 uA
+* Six 20 kohm segments a half (12,100 um2) keep the ratio error near 0.08 mV.
 XRDA_0 VREF DA_1 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDA_1 DA_1 DA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDA_2 DA_2 DA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
-XRDA_3 DA_3 HALF VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDA_3 DA_3 DA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDA_4 DA_4 DA_5 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDA_5 DA_5 HALF VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+
 XRDB_0 HALF DB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_1 DB_1 DB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_2 DB_2 DB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
-XRDB_3 DB_3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDB_3 DB_3 DB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDB_4 DB_4 DB_5 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDB_5 DB_5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 
 * estimated wire loads
-CW_M M VSS 20f
+CW_M M VSS 40f
 CW_HALF HALF VSS 20f
 
 .ends vs_replica
