@@ -62,8 +62,8 @@ XP_7B OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58
 XP_7C OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_7D OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* Miller capacitor, 2 pF
-XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Miller capacitor, 10 pF
+XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * VS decoupling, 8 x 1.8 pF
 XC_L0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
