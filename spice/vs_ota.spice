@@ -8,13 +8,17 @@ XP_B IB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 XP_T1 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_T2 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* input pair, 4000 um2 a side
+* input pair, 6000 um2 a side
 * The lvt pair fits the 0.6 V input level at 1.62 V and -40 C, which the
 * standard pfet_01v8 cannot. Bodies go to the common source to keep Vsg low.
-XP_1A X INP P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
-XP_1B X INP P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
-XP_2A Y INN P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
-XP_2B Y INN P P sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
+XP_1A X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1B X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1C X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1D X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2A Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2B Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2C Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2D Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
 * mirror load, four stages of four units a side
 * The load is nfet_01v8_lvt at W/L = 0.4 so that it stays in strong inversion,
