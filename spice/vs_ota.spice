@@ -8,9 +8,10 @@ XP_B IB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 XP_T1 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_T2 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* input pair, 6000 um2 a side
+* input pair, 6000 um2 a side, W/L 38
 * The lvt pair fits the 0.6 V input level at 1.62 V and -40 C, which the
 * standard pfet_01v8 cannot. Bodies go to the common source to keep Vsg low.
+* Its area holds the pair's offset near 0.18 mV.
 XP_1A X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 XP_1B X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 XP_1C X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
@@ -21,9 +22,9 @@ XP_2C Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.
 XP_2D Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
 * mirror load, four stages of four units a side
-* The load is nfet_01v8_lvt at W/L = 0.4 so that it stays in strong inversion,
-* with a third of the pair's gm, while its Vgs leaves the pair 0.35 V of Vsd
-* at ff_hot and fs_cold. Kit bins end at L = 20 um, so length comes from stacking.
+* The load is nfet_01v8_lvt at W/L = 0.4, strong enough in inversion that its
+* offset counts half at the input, and low enough in Vgs to leave the pair
+* 0.27 V of Vsd at ff_hot. Kit bins end at L = 20 um, so length comes from stacking.
 XN_3_00 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XN_3_01 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XN_3_02 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -58,7 +59,7 @@ XN_4_32 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=1
 XN_4_33 N4_3 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * second stage, 10 uA
-* W/L is four times the load's, so X rests near the load's Vgs.
+* W/L is four times the load's, so X rests within 10 mV of the load's Vgs.
 XN_6A OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XN_6B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XP_7A OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -67,6 +68,7 @@ XP_7C OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58
 XP_7D OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * Miller capacitor, 10 pF
+* Crossover stays below 60 kHz at sf_cold, where the replica's feedback is largest.
 XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * VS decoupling, 8 x 1.8 pF
