@@ -10,21 +10,23 @@ XP_T2 P IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 
 * input pair, 6000 um2 a side, W/L 38
 * The lvt pair fits the 0.6 V input level at 1.62 V and -40 C, which the
-* standard pfet_01v8 cannot. Bodies go to the common source to keep Vsg low.
-* Its area holds the pair's offset near 0.18 mV.
-XP_1A X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_1B X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_1C X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_1D X INP P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_2A Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_2B Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_2C Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
-XP_2D Y INN P P sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+* standard pfet_01v8 cannot. Its area holds the pair's offset near 0.18 mV.
+* The bodies go to AVDD, so the body effect raises Vsg where headroom is ample
+* (fast pfet and hot) and keeps 0.3 V of pair Vsd there, while at sf_cold the
+* tail still has 0.23 V.
+XP_1A X INP P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1B X INP P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1C X INP P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_1D X INP P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2A Y INN P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2B Y INN P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2C Y INN P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XP_2D Y INN P AVDD sky130_fd_pr__pfet_01v8_lvt w=120 l=12.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
 * mirror load, four stages of four units a side
 * The load is nfet_01v8_lvt at W/L = 0.4, strong enough in inversion that its
 * offset counts half at the input, and low enough in Vgs to leave the pair
-* 0.27 V of Vsd at ff_hot. Kit bins end at L = 20 um, so length comes from stacking.
+* 0.3 V of Vsd at every corner. Kit bins end at L = 20 um, so length comes from stacking.
 XN_3_00 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XN_3_01 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XN_3_02 Y Y N3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
