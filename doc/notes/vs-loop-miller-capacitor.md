@@ -1,6 +1,6 @@
 # VS loop Miller capacitor
 
-The replica's feedback from VS to M grew about ten times with the 90 µA replica, so the loop's crossover rose by the same factor toward the amplifier's second pole. The feedback is largest at sf_cold, where VS is lowest and the NMOS finger's resistance changes fastest with its gate voltage.
+The replica's feedback from VS to M grew by 20 dB to 30 dB with the 90 µA replica, so the loop's crossover rose toward the amplifier's second pole. The feedback is largest at sf_cold, where VS is lowest and the NMOS finger's resistance changes fastest with its gate voltage.
 
 ## Failure
 
@@ -8,7 +8,7 @@ With a 2 pF Miller capacitor, the mismatch bench (`signoff sim signoff/dac10.tom
 
 ## Cause
 
-The amplifier's unity-gain frequency is gm1/Cc, and the loop crossover is that times the replica's feedback, about −45 dB to −40 dB at the cold corners. The second pole sits near 150 kHz, set by the second stage's gm against the decoupling capacitance on VS and the second stage's gate capacitance.
+The amplifier's unity-gain frequency is gm1/Cc, and the loop crossover is that times the replica's feedback. The feedback is about −38 dB at tt and −23 dB at sf_cold (the vs_loop loop gain less the vs_ota gain). The second pole, set by the second stage's gm against the VS decoupling and the second stage's gate capacitance, sits near 100 kHz, so a 2 pF capacitor put the crossover on top of it.
 
 ## Fix
 
