@@ -50,8 +50,9 @@ XLAD vref 0 tap gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gpt
 CW_VS vs 0 200f
 
 * copy of one replica string half, held at 1 V to read its resistance
+* Keep its units equal to the replica's string units. It has its own source,
+* so it draws nothing from VREF.
 VHALF copy_top 0 1
-* It draws nothing from VREF, so the loop sees only its own circuit.
 XRC_00 copy_top copy_1 0 sky130_fd_pr__res_high_po w=5.73 l=114.87
 XRC_01 copy_top copy_1 0 sky130_fd_pr__res_high_po w=5.73 l=114.87
 XRC_02 copy_top copy_1 0 sky130_fd_pr__res_high_po w=5.73 l=114.87
