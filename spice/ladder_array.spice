@@ -425,49 +425,4 @@ XRSH_1 SH_1 SH_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 XRSH_2 SH_2 SH_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 XRSH_3 SH_3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 
-* estimated wire loads
-CW_N0 N0 VSS 5f
-CW_N1 N1 VSS 5f
-CW_N2 N2 VSS 5f
-CW_N3 N3 VSS 5f
-CW_N4 N4 VSS 5f
-CW_N5 N5 VSS 5f
-CW_N6 N6 VSS 5f
-CW_N7 N7 VSS 5f
-CW_N8 N8 VSS 5f
-CW_TAP TAP VSS 20f
-CW_S0 S0 VSS 10f
-CW_S1 S1 VSS 10f
-CW_S2 S2 VSS 10f
-CW_S3 S3 VSS 10f
-CW_S4 S4 VSS 10f
-CW_S5 S5 VSS 10f
-CW_S6 S6 VSS 10f
-CW_S7 S7 VSS 10f
-CW_S8 S8 VSS 10f
-CW_S9 S9 VSS 10f
-CW_ST ST VSS 10f
-CW_GP0 GP0 VSS 20f
-CW_GN0 GN0 VSS 20f
-CW_GP1 GP1 VSS 20f
-CW_GN1 GN1 VSS 20f
-CW_GP2 GP2 VSS 20f
-CW_GN2 GN2 VSS 20f
-CW_GP3 GP3 VSS 20f
-CW_GN3 GN3 VSS 20f
-CW_GP4 GP4 VSS 20f
-CW_GN4 GN4 VSS 20f
-CW_GP5 GP5 VSS 20f
-CW_GN5 GN5 VSS 20f
-CW_GP6 GP6 VSS 20f
-CW_GN6 GN6 VSS 20f
-CW_GP7 GP7 VSS 20f
-CW_GN7 GN7 VSS 20f
-CW_GP8 GP8 VSS 20f
-CW_GN8 GN8 VSS 20f
-CW_GP9 GP9 VSS 20f
-CW_GN9 GN9 VSS 20f
-CW_GPT GPT VSS 20f
-CW_GNT GNT VSS 20f
-CW_VREF VREF VSS 200f
 .ends ladder_array

@@ -1,0 +1,654 @@
+# R-2R ladder array
+
+# Kit units: sheet resistance in ohm per square and cut resistance in ohm,
+# from the kit's Magic extraction tables
+set sheet [dict create metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029]
+set cut_rule [dict create \
+    via1 {0.055 0.15 0.17 4.5} \
+    via2 {0.04 0.2 0.2 3.41} \
+    via3 {0.06 0.2 0.2 3.41} \
+    via4 {0.19 0.8 0.8 0.38}]
+set stack_sheet [expr {1.0 / (1.0/0.125 + 1.0/0.047 + 1.0/0.047)}]
+set upper_sheet [expr {1.0 / (1.0/0.047 + 1.0/0.047)}]
+
+# Array geometry in um
+set segment_width 5.73
+set segment_length 86.99
+set column_pitch 6.21
+set row_gap 1.0
+set columns 66
+set rows 4
+set head_inner 43.47
+set head_outer 45.515
+set head_half 2.845
+set stub_half 2.75
+
+# Switch sizes: the same total width as ten fingers of 90 um and of 27 um
+set pmos_fingers 30
+set pmos_width 30
+set nmos_fingers 20
+set nmos_width 13.5
+set finger_pitch 0.48
+
+set out_dir build/layout
+file mkdir $out_dir
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
+        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+# Place a generated cell by its origin, which is its centre
+proc place {cell x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+proc mark {name layer x1 y1 x2 y2 {is_port 0}} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c $layer
+    if {$is_port} {
+        port make
+    }
+    select clear
+}
+
+# Count the cuts that Magic puts in a contact area
+proc cuts {via width height} {
+    global cut_rule
+    lassign [dict get $cut_rule $via] border size space
+    set nx [expr {int(floor(($width - 2*$border + $space) / ($size + $space)))}]
+    set ny [expr {int(floor(($height - 2*$border + $space) / ($size + $space)))}]
+    if {$nx < 1 || $ny < 1} {
+        error "contact $via of $width x $height um holds no cut"
+    }
+    return [expr {$nx * $ny}]
+}
+
+proc via_ohms {via width height} {
+    global cut_rule
+    return [expr {[lindex [dict get $cut_rule $via] 3] / [cuts $via $width $height]}]
+}
+
+# Wiring resistance per path
+set wiring [dict create]
+proc add_ohms {path ohms} {
+    global wiring
+    if {[dict exists $wiring $path]} {
+        dict set wiring $path [expr {[dict get $wiring $path] + $ohms}]
+    } else {
+        dict set wiring $path $ohms
+    }
+}
+
+proc column_x {column} {
+    global column_pitch segment_width
+    return [expr {$column * $column_pitch + $segment_width / 2.0}]
+}
+
+# Generate the device cells
+set segment_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
+    w $segment_width l $segment_length guard 0 nx 1]
+set rung_metal_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_m1 \
+    w 0.4 l 12.6]
+set pmos_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $pmos_width l 0.15 nf $pmos_fingers guard 1 topc 1 botc 1 \
+    viagl 0 viagr 0 viagt 0 viagb 0]
+set nmos_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $nmos_width l 0.15 nf $nmos_fingers guard 1 topc 1 botc 1 \
+    viagl 0 viagr 0 viagt 0 viagb 0]
+
+cellname create ladder_array
+load ladder_array
+snap internal
+
+# Read back the cell outlines
+proc outline {cell} {
+    place $cell 0 0
+    set size [box size]
+    delete
+    select clear
+    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+}
+lassign [outline $segment_cell] width_check segment_height
+if {abs($width_check - $segment_width) > 0.01} {
+    error "segment cell is $width_check um wide, expected $segment_width"
+}
+lassign [outline $pmos_cell] pmos_outline_x pmos_outline_y
+lassign [outline $nmos_cell] nmos_outline_x nmos_outline_y
+lassign [outline $rung_metal_cell] rung_metal_outline_x rung_metal_outline_y
+set row_pitch [expr {$segment_height + $row_gap}]
+puts "segment $segment_width x $segment_height um, row pitch $row_pitch um"
+puts "pmos $pmos_outline_x x $pmos_outline_y um, nmos $nmos_outline_x x $nmos_outline_y um"
+
+proc row_y {row} {
+    global row_pitch segment_height
+    return [expr {$row * $row_pitch + $segment_height / 2.0}]
+}
+
+# Floorplan: a unit is four segments in a U over two columns and both
+# active rows, so both of its ends sit at the bottom of row 1.
+# Slot s holds columns 2s+1 and 2s+2; columns 0 and 65 and rows 0 and 3
+# are dummies.
+set slots {
+    legT.A legT.B leg0.A leg0.B rung1 leg1.A leg1.B rung2 leg2.A leg2.B
+    rung3 leg3.A leg3.B rung4 leg9.A leg8.A leg8.B leg9.B rung9 shunt
+    rung8 leg7.A leg7.B rung7 leg6.A leg6.B rung6 leg5.A leg5.B rung5
+    leg4.A leg4.B
+}
+if {[llength $slots] != 32} {
+    error "floorplan has [llength $slots] units, expected 32"
+}
+
+# End roles: each unit end is a column with a net and a role.
+# Legs run from the switch end through a join to the ladder node.
+proc slot_of {unit} {
+    global slots
+    set index [lsearch -exact $slots $unit]
+    if {$index < 0} {
+        error "unit $unit is not placed"
+    }
+    return $index
+}
+
+set legs {T 0 1 2 3 4 5 6 7 8 9}
+set ends [dict create]
+foreach bit $legs {
+    set a [slot_of leg$bit.A]
+    set b [slot_of leg$bit.B]
+    if {$bit eq "T"} {set node N0} elseif {$bit == 9} {set node TAP} else {set node N$bit}
+    if {$bit in {T 0 1 2 3}} {
+        # node end left, switch end right
+        set node_col [expr {2*$a + 1}]
+        set join_a [expr {2*$a + 2}]
+        set join_b [expr {2*$b + 1}]
+        set switch_col [expr {2*$b + 2}]
+    } elseif {$bit == 9} {
+        set switch_col [expr {2*$a + 1}]
+        set join_a [expr {2*$a + 2}]
+        set join_b [expr {2*$b + 1}]
+        set node_col [expr {2*$b + 2}]
+    } elseif {$bit == 8} {
+        set switch_col [expr {2*$b + 2}]
+        set join_a [expr {2*$b + 1}]
+        set join_b [expr {2*$a + 2}]
+        set node_col [expr {2*$a + 1}]
+    } else {
+        # switch end left, node end right
+        set switch_col [expr {2*$a + 1}]
+        set join_a [expr {2*$a + 2}]
+        set join_b [expr {2*$b + 1}]
+        set node_col [expr {2*$b + 2}]
+    }
+    dict set ends $node_col [list $node leg$bit node]
+    dict set ends $join_a [list J$bit leg$bit join]
+    dict set ends $join_b [list J$bit leg$bit join]
+    dict set ends $switch_col [list S$bit leg$bit switch]
+}
+
+# Rungs run from the lower node to the metal resistor end
+for {set k 1} {$k <= 9} {incr k} {
+    set s [slot_of rung$k]
+    set from [expr {$k == 1 ? "N0" : "N[expr {$k - 1}]"}]
+    set to [expr {$k == 9 ? "TAP" : "N$k"}]
+    if {$s < 14} {
+        set start_col [expr {2*$s + 1}]
+        set metal_col [expr {2*$s + 2}]
+    } else {
+        set metal_col [expr {2*$s + 1}]
+        set start_col [expr {2*$s + 2}]
+    }
+    dict set ends $start_col [list $from rung$k start]
+    dict set ends $metal_col [list R${k}_M rung$k metal $to]
+}
+set s [slot_of shunt]
+dict set ends [expr {2*$s + 1}] [list TAP shunt start]
+dict set ends [expr {2*$s + 2}] [list VSS shunt ground]
+if {[dict size $ends] != 64} {
+    error "[dict size $ends] unit ends assigned, expected 64"
+}
+
+# Segments
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        place $segment_cell [column_x $column] [row_y $row]
+    }
+}
+
+# Unit jumpers: two across the middle gap, one over the top heads
+set y1 [row_y 1]
+set y2 [row_y 2]
+set middle_ohms [expr {[dict get $sheet metal1] * ($row_pitch - $head_inner - $head_outer) \
+    / (2 * $head_half)}]
+for {set column 1} {$column <= 64} {incr column} {
+    set x [column_x $column]
+    rect metal1 [expr {$x - $head_half}] [expr {$y1 + $head_inner}] \
+        [expr {$x + $head_half}] [expr {$y2 - $head_inner}]
+}
+set head_height [expr {$head_outer - $head_inner}]
+set top_ohms [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $sheet metal2]) \
+    * $column_pitch / $head_height}]
+set top_via [expr {[via_ohms via1 [expr {2*$stub_half - 0.1}] [expr {$head_height - 0.2}]] / 2.0}]
+for {set s 0} {$s < 32} {incr s} {
+    set xa [column_x [expr {2*$s + 1}]]
+    set xb [column_x [expr {2*$s + 2}]]
+    rect metal1 [expr {$xa - $head_half}] [expr {$y2 + $head_inner}] \
+        [expr {$xb + $head_half}] [expr {$y2 + $head_outer}]
+    rect metal2 [expr {$xa - $stub_half}] [expr {$y2 + $head_inner}] \
+        [expr {$xb + $stub_half}] [expr {$y2 + $head_outer}]
+    foreach x [list $xa $xb] {
+        rect via1 [expr {$x - $stub_half + 0.05}] [expr {$y2 + $head_inner + 0.1}] \
+            [expr {$x + $stub_half - 0.05}] [expr {$y2 + $head_outer - 0.1}]
+    }
+}
+set unit_ohms [expr {2*$middle_ohms + $top_ohms + 2*$top_via}]
+
+# Dummy ring, each segment shorted by a strap and tied to VSS
+set y0 [row_y 0]
+set y3 [row_y 3]
+set left [expr {[column_x 0] - $head_half}]
+set right [expr {[column_x 65] + $head_half}]
+rect metal1 $left [expr {$y0 - $head_outer}] $right [expr {$y0 - $head_inner}]
+rect metal1 $left [expr {$y3 + $head_inner}] $right [expr {$y3 + $head_outer}]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    foreach row {0 3} {
+        set y [row_y $row]
+        rect metal1 [expr {$x - 1.0}] [expr {$y - $head_outer}] [expr {$x + 1.0}] [expr {$y + $head_outer}]
+    }
+}
+foreach column {0 65} {
+    set x [column_x $column]
+    rect metal1 [expr {$x - 1.0}] [expr {$y0 - $head_outer}] [expr {$x + 1.0}] [expr {$y3 + $head_outer}]
+}
+
+# Channel below the array: metal resistors at the top, then bus tracks
+set head_top [expr {$y1 - $head_inner}]
+set head_bottom [expr {$y1 - $head_outer}]
+set head_middle [expr {($head_top + $head_bottom) / 2.0}]
+set metal_center -10.0
+set metal_top_pad {-3.5 -0.5}
+set metal_bottom_pad {-19.5 -16.5}
+set track_top -21.5
+set track_space 1.7
+
+# Bus members: net -> list of {column path role}
+set members [dict create]
+dict for {column end} $ends {
+    lassign $end net path role to
+    if {$role eq "metal"} {
+        dict lappend members $to [list $column $path metal]
+    } elseif {$role ne "switch"} {
+        dict lappend members $net [list $column $path $role]
+    }
+}
+foreach column {0 65} {
+    dict lappend members VSS [list $column ring ground]
+}
+
+# Assign tracks, widest first where nets overlap
+set bus_width [dict create]
+dict for {net list} $members {
+    dict set bus_width $net 4.0
+}
+dict set bus_width N4 16.0
+dict set bus_width N8 8.0
+dict set bus_width TAP 8.0
+set extents [dict create]
+dict for {net list} $members {
+    set xs {}
+    foreach member $list {
+        lappend xs [column_x [lindex $member 0]]
+    }
+    dict set extents $net [list [expr {[tcl::mathfunc::min {*}$xs] - $stub_half - 1.5}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $stub_half + 1.5}]]
+}
+set order [lsort -command {apply {{a b} {
+    global extents
+    expr {[lindex [dict get $extents $a] 0] < [lindex [dict get $extents $b] 0] ? -1 : 1}
+}}} [lsearch -all -inline -not -exact [dict keys $members] VSS]]
+lappend order VSS
+set tracks {}
+foreach net $order {
+    lassign [dict get $extents $net] x1 x2
+    set placed 0
+    for {set t 0} {$t < [llength $tracks]} {incr t} {
+        set fits 1
+        foreach other [lindex $tracks $t] {
+            lassign [dict get $extents $other] o1 o2
+            if {!($x2 + $track_space <= $o1 || $o2 + $track_space <= $x1)} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits && $net ne "VSS"} {
+            lset tracks $t [concat [lindex $tracks $t] $net]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        lappend tracks [list $net]
+    }
+}
+set track_y [dict create]
+set y $track_top
+foreach track $tracks {
+    set height 0
+    foreach net $track {
+        set height [expr {max($height, [dict get $bus_width $net])}]
+    }
+    foreach net $track {
+        set w [dict get $bus_width $net]
+        dict set track_y $net [list [expr {$y - $w}] $y]
+    }
+    set y [expr {$y - $height - $track_space}]
+}
+set channel_bottom $y
+puts "[llength $tracks] bus tracks, channel bottom at $channel_bottom um"
+
+# Stacked stub of metal2 to metal4 with vias along it
+proc stub {x top bottom} {
+    global stub_half
+    rect metal2 [expr {$x - $stub_half}] $bottom [expr {$x + $stub_half}] $top
+    rect metal3 [expr {$x - $stub_half}] $bottom [expr {$x + $stub_half}] $top
+    rect metal4 [expr {$x - $stub_half}] $bottom [expr {$x + $stub_half}] $top
+}
+proc stub_vias {x top bottom} {
+    global stub_half
+    rect via2 [expr {$x - $stub_half + 0.05}] $bottom [expr {$x + $stub_half - 0.05}] $top
+    rect via3 [expr {$x - $stub_half + 0.05}] $bottom [expr {$x + $stub_half - 0.05}] $top
+}
+proc stub_ohms {length} {
+    global stack_sheet stub_half
+    return [expr {$stack_sheet * $length / (2 * $stub_half)}]
+}
+proc head_via {x} {
+    global head_top head_bottom stub_half
+    rect via1 [expr {$x - $stub_half + 0.05}] [expr {$head_bottom + 0.1}] \
+        [expr {$x + $stub_half - 0.05}] [expr {$head_top - 0.1}]
+    return [via_ohms via1 [expr {2*$stub_half - 0.1}] [expr {$head_top - $head_bottom - 0.2}]]
+}
+proc track_via {x net} {
+    global track_y stub_half
+    lassign [dict get $track_y $net] t1 t2
+    rect via4 [expr {$x - $stub_half + 0.05}] [expr {$t1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$t2 - 0.1}]
+    return [via_ohms via4 [expr {2*$stub_half - 0.1}] [expr {$t2 - $t1 - 0.2}]]
+}
+proc track_middle {net} {
+    global track_y
+    lassign [dict get $track_y $net] t1 t2
+    return [expr {($t1 + $t2) / 2.0}]
+}
+
+# Node points: a ladder node is taken at its leg's end, so bus pieces
+# toward the rungs count in the rungs
+set node_point [dict create]
+dict for {net list} $members {
+    foreach member $list {
+        lassign $member column path role
+        if {$role eq "node"} {
+            dict set node_point $net [column_x $column]
+        }
+    }
+}
+
+proc bus_ohms {net x} {
+    global node_point bus_width sheet
+    if {![dict exists $node_point $net]} {
+        return 0.0
+    }
+    return [expr {[dict get $sheet metal5] * abs($x - [dict get $node_point $net]) \
+        / [dict get $bus_width $net]}]
+}
+
+# Buses
+dict for {net span} $extents {
+    lassign $span x1 x2
+    lassign [dict get $track_y $net] t1 t2
+    rect metal5 $x1 $t1 $x2 $t2
+}
+foreach net [dict keys $extents] {
+    if {[string match J* $net]} {
+        continue
+    }
+    lassign [dict get $extents $net] x1 x2
+    lassign [dict get $track_y $net] t1 t2
+    mark $net metal5 [expr {$x1 + 0.2}] [expr {$t1 + 0.5}] [expr {$x1 + 1.2}] [expr {$t2 - 0.5}] \
+        [expr {$net in {TAP VSS}}]
+}
+
+# Join buses: the piece between the two ends counts in the leg
+dict for {net list} $members {
+    if {![string match J* $net]} {
+        continue
+    }
+    set xs {}
+    foreach member $list {
+        lappend xs [column_x [lindex $member 0]]
+    }
+    set length [expr {abs([lindex $xs 0] - [lindex $xs 1])}]
+    add_ohms [lindex $list 0 1] [expr {[dict get $sheet metal5] * $length / [dict get $bus_width $net]}]
+}
+
+# Switch row geometry
+set pmos_half_x [expr {$pmos_outline_x / 2.0}]
+set pmos_half_y [expr {$pmos_outline_y / 2.0}]
+set nmos_half_x [expr {$nmos_outline_x / 2.0}]
+set nmos_half_y [expr {$nmos_outline_y / 2.0}]
+set pmos_y [expr {$channel_bottom - 3.0 - $pmos_half_y}]
+set pmos_drain_bar [list [expr {$pmos_y + $pmos_half_y + 0.5}] [expr {$pmos_y + $pmos_half_y + 2.5}]]
+set vref_rail [list [expr {$pmos_y - $pmos_half_y - 2.5}] [expr {$pmos_y - $pmos_half_y - 0.5}]]
+set nmos_y [expr {$pmos_y - $pmos_half_y - 6.0 - $nmos_half_y}]
+set nmos_drain_bar [list [expr {$nmos_y + $nmos_half_y + 0.5}] [expr {$nmos_y + $nmos_half_y + 2.5}]]
+set vss_rail [list [expr {$nmos_y - $nmos_half_y - 2.5}] [expr {$nmos_y - $nmos_half_y - 0.5}]]
+set rail_left [expr {[column_x 0] - $stub_half - 3.0}]
+set rail_right [expr {[column_x 65] + $stub_half + 3.0}]
+
+# Unit end stubs
+dict for {column end} $ends {
+    lassign $end net path role to
+    set x [column_x $column]
+    set ohms [head_via $x]
+    if {$role eq "metal"} {
+        # down to the metal resistor, then from its far end to the node bus
+        set pad_top [lindex $metal_top_pad 1]
+        stub $x $head_top [lindex $metal_top_pad 0]
+        stub_vias $x [expr {$head_bottom - 0.2}] [expr {$pad_top + 0.1}]
+        set ohms [expr {$ohms + [stub_ohms [expr {$head_middle - $pad_top}]]}]
+        place $rung_metal_cell $x $metal_center
+        lassign $metal_top_pad p1 p2
+        rect metal1 [expr {$x - $stub_half}] $p1 [expr {$x + $stub_half}] $p2
+        rect via1 [expr {$x - $stub_half + 0.05}] [expr {$p1 + 0.5}] [expr {$x + $stub_half - 0.05}] [expr {$p2 - 0.1}]
+        set ohms [expr {$ohms + [via_ohms via1 [expr {2*$stub_half - 0.1}] [expr {$p2 - $p1 - 0.6}]]}]
+        mark $net metal1 [expr {$x - 0.15}] [expr {$p1 + 0.05}] [expr {$x + 0.15}] [expr {$p1 + 0.35}]
+        lassign $metal_bottom_pad p1 p2
+        rect metal1 [expr {$x - $stub_half}] $p1 [expr {$x + $stub_half}] $p2
+        rect via1 [expr {$x - $stub_half + 0.05}] [expr {$p1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$p2 - 0.5}]
+        set ohms [expr {$ohms + [via_ohms via1 [expr {2*$stub_half - 0.1}] [expr {$p2 - $p1 - 0.6}]]}]
+        lassign [dict get $track_y $to] t1 t2
+        stub $x [expr {$p2 - 0.05}] $t1
+        stub_vias $x [expr {$p1 - 0.2}] [expr {$t2 + 0.2}]
+        set ohms [expr {$ohms + [stub_ohms [expr {($p1 + $p2)/2.0 - [track_middle $to]}]]}]
+        set ohms [expr {$ohms + [track_via $x $to] + [bus_ohms $to $x]}]
+    } elseif {$role eq "switch"} {
+        # through the channel to the PMOS drain bar
+        lassign $pmos_drain_bar d1 d2
+        stub $x $head_top $d1
+        stub_vias $x [expr {$head_bottom - 0.2}] [expr {$d2 + 0.2}]
+        set ohms [expr {$ohms + [stub_ohms [expr {$head_middle - ($d1 + $d2)/2.0}]]}]
+    } else {
+        set bus [expr {$role eq "join" || $role eq "node" || $role eq "start" ? $net : "VSS"}]
+        lassign [dict get $track_y $bus] t1 t2
+        stub $x $head_top $t1
+        stub_vias $x [expr {$head_bottom - 0.2}] [expr {$t2 + 0.2}]
+        set ohms [expr {$ohms + [stub_ohms [expr {$head_middle - [track_middle $bus]}]]}]
+        set ohms [expr {$ohms + [track_via $x $bus] + [bus_ohms $bus $x]}]
+    }
+    add_ohms $path $ohms
+}
+foreach path [dict keys $wiring] {
+    if {[string match leg* $path]} {
+        add_ohms $path [expr {2 * $unit_ohms}]
+    } else {
+        add_ohms $path $unit_ohms
+    }
+}
+
+# Ring ties: dummy columns down to the VSS bus, the left one on to the VSS rail
+foreach column {0 65} {
+    set x [column_x $column]
+    set bar_top [expr {$y0 - $head_inner}]
+    set bar_bottom [expr {$y0 - $head_outer}]
+    rect via1 [expr {$x - $stub_half + 0.05}] [expr {$bar_bottom + 0.1}] \
+        [expr {$x + $stub_half - 0.05}] [expr {$bar_top - 0.1}]
+    lassign [dict get $track_y VSS] t1 t2
+    stub $x $bar_top $t1
+    stub_vias $x [expr {$bar_bottom - 0.2}] [expr {$t2 + 0.2}]
+    track_via $x VSS
+    lassign $vss_rail v1 v2
+    rect metal3 [expr {$x - $stub_half}] $v1 [expr {$x + $stub_half}] $t1
+    rect metal4 [expr {$x - $stub_half}] $v1 [expr {$x + $stub_half}] $t1
+    rect via3 [expr {$x - $stub_half + 0.05}] [expr {$v2 + 0.2}] [expr {$x + $stub_half - 0.05}] [expr {$t1 - 0.2}]
+    rect via2 [expr {$x - $stub_half + 0.05}] [expr {$v1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$v2 - 0.1}]
+}
+
+# Switch device with finger straps: drains up to a bar, sources down to a rail
+proc switch_device {cell x y fingers width half_x half_y drain_bar source_rail gate_name} {
+    global finger_pitch
+    place $cell $x $y
+    set span [expr {$fingers * $finger_pitch / 2.0}]
+    lassign $drain_bar d1 d2
+    lassign $source_rail s1 s2
+    rect metal2 [expr {$x - $span - 0.13}] $d1 [expr {$x + $span + 0.13}] $d2
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xi [expr {$x - $span + $i * $finger_pitch}]
+        rect metal1 [expr {$xi - 0.13}] [expr {$y - $width/2.0}] [expr {$xi + 0.13}] [expr {$y + $width/2.0}]
+        rect via1 [expr {$xi - 0.13}] [expr {$y - $width/2.0 + 0.1}] [expr {$xi + 0.13}] [expr {$y + $width/2.0 - 0.1}]
+        if {$i % 2} {
+            rect metal2 [expr {$xi - 0.13}] [expr {$y - $width/2.0}] [expr {$xi + 0.13}] $d1
+        } else {
+            rect metal2 [expr {$xi - 0.13}] $s2 [expr {$xi + 0.13}] [expr {$y + $width/2.0}]
+        }
+    }
+
+    # gate bars over the contact rows, joined outside the guard ring
+    set gate_right [expr {$x + $half_x + 0.9}]
+    foreach sign {1 -1} {
+        rect metal1 [expr {$x - $span}] [expr {$y + $sign*($width/2.0 + 0.16)}] \
+            $gate_right [expr {$y + $sign*($width/2.0 + 0.44)}]
+    }
+    rect metal1 [expr {$x + $half_x + 0.3}] [expr {$y - $width/2.0 - 0.44}] \
+        $gate_right [expr {$y + $width/2.0 + 0.44}]
+    mark $gate_name metal1 [expr {$x + $half_x + 0.35}] [expr {$y - 0.5}] \
+        [expr {$x + $half_x + 0.85}] [expr {$y + 0.5}] 1
+
+    # body tied to the first source stripe in local interconnect
+    rect locali [expr {$x - $half_x + 0.2}] [expr {$y - $width/2.0 + 0.2}] \
+        [expr {$x - $span}] [expr {$y + $width/2.0 - 0.2}]
+}
+
+# Switches, one pair a leg under its switch end
+dict for {column end} $ends {
+    lassign $end net path role
+    if {$role ne "switch"} {
+        continue
+    }
+    set bit [string range $net 1 end]
+    set x [column_x $column]
+    switch_device $pmos_cell $x $pmos_y $pmos_fingers $pmos_width $pmos_half_x $pmos_half_y \
+        $pmos_drain_bar $vref_rail GP$bit
+    switch_device $nmos_cell $x $nmos_y $nmos_fingers $nmos_width $nmos_half_x $nmos_half_y \
+        $nmos_drain_bar $vss_rail GN$bit
+
+    # switch node strap over the PMOS to the NMOS drain bar
+    lassign $pmos_drain_bar d1 d2
+    lassign $nmos_drain_bar n1 n2
+    rect metal3 [expr {$x - $stub_half}] $n1 [expr {$x + $stub_half}] $d2
+    rect metal4 [expr {$x - $stub_half}] $n1 [expr {$x + $stub_half}] $d2
+    rect via2 [expr {$x - $stub_half + 0.05}] [expr {$d1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$d2 - 0.1}]
+    rect via2 [expr {$x - $stub_half + 0.05}] [expr {$n1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$n2 - 0.1}]
+    rect via3 [expr {$x - $stub_half + 0.05}] [expr {$n2 + 0.2}] [expr {$x + $stub_half - 0.05}] [expr {$d1 - 0.2}]
+    set span [expr {$pmos_fingers * $finger_pitch / 2.0}]
+    mark $net metal2 [expr {$x - $span}] [expr {$d1 + 0.5}] [expr {$x - $span + 1.0}] [expr {$d2 - 0.5}]
+}
+
+# Rails
+lassign $vref_rail v1 v2
+rect metal2 $rail_left $v1 $rail_right $v2
+mark VREF metal2 [expr {$rail_left + 0.2}] [expr {$v1 + 0.5}] [expr {$rail_left + 1.2}] [expr {$v2 - 0.5}] 1
+lassign $vss_rail v1 v2
+rect metal2 $rail_left $v1 $rail_right $v2
+
+# Switch node to PMOS drain bar is the leg's start; the NMOS side runs on
+lassign $pmos_drain_bar d1 d2
+lassign $nmos_drain_bar n1 n2
+set nmos_extra [expr {$upper_sheet * (($d1 + $d2) - ($n1 + $n2)) / 2.0 / (2*$stub_half) \
+    + [via_ohms via2 [expr {2*$stub_half - 0.1}] [expr {$d2 - $d1 - 0.2}]] \
+    + [via_ohms via2 [expr {2*$stub_half - 0.1}] [expr {$n2 - $n1 - 0.2}]]}]
+set strap_sheet [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $sheet metal2])}]
+set pmos_straps [expr {2 * $strap_sheet * $pmos_width / 0.26 / 3.0 / ($pmos_fingers / 2.0)}]
+set nmos_straps [expr {2 * $strap_sheet * $nmos_width / 0.26 / 3.0 / ($nmos_fingers / 2.0)}]
+
+# Save
+select top cell
+puts "ladder_array bounding box [box size] (internal units of 5 nm)"
+gds write $out_dir/ladder_array.gds
+puts "wrote $out_dir/ladder_array.gds"
+
+# Wiring table and the rung check
+set csv [open $out_dir/ladder_wiring.csv w]
+puts $csv "path,ohms"
+set paths {}
+foreach bit $legs {
+    lappend paths leg$bit
+}
+for {set k 1} {$k <= 9} {incr k} {
+    lappend paths rung$k
+}
+lappend paths shunt
+puts [format "%-8s %8s" path ohms]
+foreach path $paths {
+    if {![dict exists $wiring $path]} {
+        error "no wiring recorded for $path"
+    }
+    set ohms [dict get $wiring $path]
+    puts [format "%-8s %8.3f" $path $ohms]
+    puts $csv [format "%s,%.4f" [string map {legT legT} $path] $ohms]
+}
+close $csv
+puts [format "switch straps inside the devices: pmos %.3f ohm, nmos %.3f ohm" $pmos_straps $nmos_straps]
+puts [format "nmos drain beyond the switch node: %.3f ohm" $nmos_extra]
+
+set failures 0
+for {set k 1} {$k <= 9} {incr k} {
+    set rung [dict get $wiring rung$k]
+    set leg [dict get $wiring leg$k]
+    set error_ohms [expr {$rung - $leg / 2.0}]
+    set verdict [expr {abs($error_ohms) <= 1.0 ? "ok" : "FAIL"}]
+    puts [format "rung%d %.3f against half of leg%d %.3f: %+.3f ohm %s" $k $rung $k [expr {$leg/2.0}] $error_ohms $verdict]
+    if {$verdict ne "ok"} {
+        incr failures
+    }
+}
+set leg_values {}
+foreach bit $legs {
+    lappend leg_values [dict get $wiring leg$bit]
+}
+set leg_spread [expr {[tcl::mathfunc::max {*}$leg_values] - [tcl::mathfunc::min {*}$leg_values]}]
+set verdict [expr {$leg_spread <= 1.0 ? "ok" : "FAIL"}]
+puts [format "leg spread %.3f ohm %s" $leg_spread $verdict]
+if {$verdict ne "ok"} {
+    incr failures
+}
+if {$failures} {
+    puts "wiring check failed on $failures paths"
+    exit 1
+}
+puts "wiring check passed"
+quit -noprompt
