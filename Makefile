@@ -7,9 +7,9 @@ CONFIG := signoff/dac10.toml
 # Every configuration in signoff/, which the limits files are not: each is included by one
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic sim-function test signoff clean
+.PHONY: all logic layout sim-function test signoff clean
 
-all: logic
+all: logic layout
 
 # Compile the sequencer for ngspice's d_cosim
 logic: build/rtl/dac_logic.vvp
@@ -17,6 +17,19 @@ logic: build/rtl/dac_logic.vvp
 build/rtl/dac_logic.vvp: rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s dac_logic_cosim -o $@ $^
+
+# Draw the ladder array and check its wiring
+# A Tcl error leaves Magic's exit status at zero, so the layout counts as
+# built only when the GDS, written last, is there.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ladder_array.gds
+
+build/layout/ladder_array.gds: layout/ladder_array.tcl
+	rm -f $@ build/layout/ladder_wiring.csv
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_array.tcl </dev/null
+	test -s $@ || { echo "layout/ladder_array.tcl wrote no GDS"; exit 1; }
 
 # Run the typical function bench and plot VOUT against code
 sim-function: logic
@@ -29,7 +42,7 @@ test: logic
 
 # Whole sign-off on every configuration
 # Every configuration runs even after one fails, and the target fails at the end.
-signoff: logic
+signoff: logic layout
 	status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

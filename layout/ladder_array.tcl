@@ -595,12 +595,6 @@ set strap_sheet [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $shee
 set pmos_straps [expr {2 * $strap_sheet * $pmos_width / 0.26 / 3.0 / ($pmos_fingers / 2.0)}]
 set nmos_straps [expr {2 * $strap_sheet * $nmos_width / 0.26 / 3.0 / ($nmos_fingers / 2.0)}]
 
-# Save
-select top cell
-puts "ladder_array bounding box [box size] (internal units of 5 nm)"
-gds write $out_dir/ladder_array.gds
-puts "wrote $out_dir/ladder_array.gds"
-
 # Wiring table and the rung check
 set csv [open $out_dir/ladder_wiring.csv w]
 puts $csv "path,ohms"
@@ -619,7 +613,7 @@ foreach path $paths {
     }
     set ohms [dict get $wiring $path]
     puts [format "%-8s %8.3f" $path $ohms]
-    puts $csv [format "%s,%.4f" [string map {legT legT} $path] $ohms]
+    puts $csv [format "%s,%.4f" $path $ohms]
 }
 close $csv
 puts [format "switch straps inside the devices: pmos %.3f ohm, nmos %.3f ohm" $pmos_straps $nmos_straps]
@@ -651,4 +645,11 @@ if {$failures} {
     exit 1
 }
 puts "wiring check passed"
+
+# Write the layout only once the wiring holds
+select top cell
+lassign [box size] size_x size_y
+puts [format "ladder_array %.2f x %.2f um" [expr {$size_x * 0.005}] [expr {$size_y * 0.005}]]
+gds write $out_dir/ladder_array.gds
+puts "wrote $out_dir/ladder_array.gds"
 quit -noprompt
