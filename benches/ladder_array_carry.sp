@@ -122,6 +122,14 @@ op
 set tap512 = $&v(tap)
 set s9_512 = $&v(xdut.s9)
 
+* probe every labelled ladder node, switch node and rung metal end
+let probe_sum = v(xdut.n0) + v(xdut.n1) + v(xdut.n2) + v(xdut.n3) + v(xdut.n4) + v(xdut.n5)
+let probe_sum = probe_sum + v(xdut.n6) + v(xdut.n7) + v(xdut.n8) + v(xdut.s0) + v(xdut.s1) + v(xdut.s2)
+let probe_sum = probe_sum + v(xdut.s3) + v(xdut.s4) + v(xdut.s5) + v(xdut.s6) + v(xdut.s7) + v(xdut.s8)
+let probe_sum = probe_sum + v(xdut.s9) + v(xdut.st) + v(xdut.r1_m) + v(xdut.r2_m) + v(xdut.r3_m) + v(xdut.r4_m)
+let probe_sum = probe_sum + v(xdut.r5_m) + v(xdut.r6_m) + v(xdut.r7_m) + v(xdut.r8_m) + v(xdut.r9_m)
+echo "probed_nets = 29"
+
 * carry step against the endpoint LSB of the tap
 let lsb = ($tap938 - $tap86) / (938 - 86)
 let step = ($tap512 - $tap511) / lsb
