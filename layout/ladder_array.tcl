@@ -1,7 +1,7 @@
 # R-2R ladder array
 
-# Kit units: sheet resistance in ohm per square and cut resistance in ohm,
-# from the kit's Magic extraction tables
+# Sheet resistance in ohm per square and cut resistance in ohm, from the
+# kit's Magic extraction tables; cut rules are border, size and space in um
 set sheet [dict create metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029]
 set cut_rule [dict create \
     via1 {0.055 0.15 0.17 4.5} \
@@ -18,6 +18,7 @@ set column_pitch 6.21
 set row_gap 1.0
 set columns 66
 set rows 4
+# Head metal of the generated segment, measured from its centre
 set head_inner 43.47
 set head_outer 45.515
 set head_half 2.845
@@ -291,7 +292,7 @@ foreach column {0 65} {
     dict lappend members VSS [list $column ring ground]
 }
 
-# Assign tracks, widest first where nets overlap
+# Assign bus tracks, first fit from the left; VSS gets the lowest one
 set bus_width [dict create]
 dict for {net list} $members {
     dict set bus_width $net 4.0
@@ -350,7 +351,7 @@ foreach track $tracks {
     set y [expr {$y - $height - $track_space}]
 }
 set channel_bottom $y
-puts "[llength $tracks] bus tracks, channel bottom at $channel_bottom um"
+puts [format "%d bus tracks, channel bottom at %.2f um" [llength $tracks] $channel_bottom]
 
 # Stacked stub of metal2 to metal4 with vias along it
 proc stub {x top bottom} {
@@ -500,7 +501,7 @@ foreach path [dict keys $wiring] {
     }
 }
 
-# Ring ties: dummy columns down to the VSS bus, the left one on to the VSS rail
+# Ring ties: the dummy columns down to the VSS bus and on to the VSS rail
 foreach column {0 65} {
     set x [column_x $column]
     set bar_top [expr {$y0 - $head_inner}]
@@ -585,7 +586,7 @@ mark VREF metal2 [expr {$rail_left + 0.2}] [expr {$v1 + 0.5}] [expr {$rail_left 
 lassign $vss_rail v1 v2
 rect metal2 $rail_left $v1 $rail_right $v2
 
-# Switch node to PMOS drain bar is the leg's start; the NMOS side runs on
+# Estimate the straps past the switch node: NMOS drain strap and finger straps
 lassign $pmos_drain_bar d1 d2
 lassign $nmos_drain_bar n1 n2
 set nmos_extra [expr {$upper_sheet * (($d1 + $d2) - ($n1 + $n2)) / 2.0 / (2*$stub_half) \
@@ -599,7 +600,7 @@ set nmos_straps [expr {2 * $strap_sheet * $nmos_width / 0.26 / 3.0 / ($nmos_fing
 set csv [open $out_dir/ladder_wiring.csv w]
 puts $csv "path,ohms"
 set paths {}
-foreach bit $legs {
+foreach bit {0 1 2 3 4 5 6 7 8 9 T} {
     lappend paths leg$bit
 }
 for {set k 1} {$k <= 9} {incr k} {
