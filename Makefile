@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all logic layout sim-function test signoff clean
 
-all: logic layout
+all: logic
 
 # Compile the sequencer for ngspice's d_cosim
 logic: build/rtl/dac_logic.vvp

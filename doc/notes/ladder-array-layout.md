@@ -77,7 +77,17 @@ Each rung lies between 0.06 Ω below and 0.51 Ω above half its leg (rung 4 is t
 
 The array_carry row comes from `benches/ladder_array_carry.sp` on the extracted array alone. It drives the gates statically through 1 kΩ, with GP at 0 V or AVDD and GN at 0 V or a fixed VS of 1.0 V, and gives the 511 to 512 carry step at TAP in LSB of the tap, taken from the endpoints at codes 86 and 938.
 
-With the extracted array in `signoff/dac10.toml`, `signoff sim signoff/dac10.toml carry --corner tt -j 2` gave switch_error_lsb = 0.0243 LSB, the same as the schematic (`--schematic`) to four digits, since the extraction adds only capacitance and the carry is taken from operating points. The wiring in the table above is not in that netlist.
+With the extracted array in `signoff/dac10.toml`, the whole core was run one bench and one corner at a time with `signoff sim signoff/dac10.toml BENCH --corner CORNER -j 2`. The other blocks are still schematics.
+
+| Bench | Corner | Figure, extracted array |
+|---|---|---|
+| carry | tt | switch_error_lsb = 0.0243 LSB |
+| carry | sf_cold | switch_error_lsb = −0.0490 LSB |
+| carry | ff_hot | switch_error_lsb = 0.0397 LSB |
+| function | tt | error_lsb = 0.439 LSB |
+| settling | ss_cold | 0.422 µs rising, 0.472 µs falling |
+
+The carry at tt is the same as on the schematic (`--schematic`) to four digits, since the extraction adds only capacitance and the carry is taken from operating points. The wiring in the table above is not in these netlists.
 
 ## Design failures
 
