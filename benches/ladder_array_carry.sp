@@ -59,9 +59,6 @@ RGNT vs gnt 1k
 XDUT vref 0 tap gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gpt
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gnt ladder_array
 
-* buffer input and test mux as load
-CTAP tap 0 100f
-
 .control
 set num_threads=1
 
