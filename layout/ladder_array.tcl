@@ -8,8 +8,9 @@ set cut_rule [dict create \
     via2 {0.04 0.2 0.2 3.41} \
     via3 {0.06 0.2 0.2 3.41} \
     via4 {0.19 0.8 0.8 0.38}]
-set stack_sheet [expr {1.0 / (1.0/0.125 + 1.0/0.047 + 1.0/0.047)}]
-set upper_sheet [expr {1.0 / (1.0/0.047 + 1.0/0.047)}]
+set stack_sheet [expr {1.0 / (1.0/[dict get $sheet metal2] + 1.0/[dict get $sheet metal3] \
+    + 1.0/[dict get $sheet metal4])}]
+set upper_sheet [expr {1.0 / (1.0/[dict get $sheet metal3] + 1.0/[dict get $sheet metal4])}]
 
 # Array geometry in um
 set segment_width 5.73
@@ -170,11 +171,13 @@ foreach bit $legs {
         set join_b [expr {2*$b + 1}]
         set switch_col [expr {2*$b + 2}]
     } elseif {$bit == 9} {
+        # outer halves, switch end left
         set switch_col [expr {2*$a + 1}]
         set join_a [expr {2*$a + 2}]
         set join_b [expr {2*$b + 1}]
         set node_col [expr {2*$b + 2}]
     } elseif {$bit == 8} {
+        # inner halves, switch end right
         set switch_col [expr {2*$b + 2}]
         set join_a [expr {2*$b + 1}]
         set join_b [expr {2*$a + 2}]
