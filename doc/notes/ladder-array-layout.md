@@ -61,7 +61,7 @@ Capacitance-only extraction does not see the wiring, so the script adds up the r
 | leg9 | 3.458 | shunt | 1.764 |
 | legT | 3.370 | | |
 
-Each rung lies between 0.06 Ω below and 0.51 Ω above half its leg (rung 4 is the largest, from the N4 bus), and the legs spread over 0.33 Ω. The script also prints two figures that lie past the switch node and are the same in every leg: the finger straps, estimated at 0.32 Ω in a PMOS and 0.22 Ω in an NMOS, and the strap from the PMOS drain bar down to the NMOS drain bar, 0.29 Ω. They act as switch resistance.
+Each rung lies between 0.06 Ω below and 0.51 Ω above half its leg (rung 4 is the largest, from the N4 bus), and the legs spread over 0.33 Ω. The script also prints two figures that lie past the switch node and are the same in every leg: the finger straps, estimated at 0.32 Ω in a PMOS and 0.22 Ω in an NMOS, and the strap from the PMOS drain bar down to the NMOS drain bar, 0.29 Ω. They act as switch resistance, and leave the NMOS path about 0.2 Ω above the PMOS path, which the replica loop does not see. At about 0.002 LSB of DNL per ohm of Rn − Rp, that costs under 0.001 LSB.
 
 ## Checks
 
