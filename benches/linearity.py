@@ -414,6 +414,10 @@ def report(table, directory, wiring=None):
     print(f"inl_signed_lsb = {inl_value:.5f}")
     print(f"inl_code = {inl_code}")
     print(f"carry_512_dnl_lsb = {carry:.5f}")
+    if wiring:
+        # Extraction is capacitance-only, so only the model sees the wiring
+        bare = dnl(solve(ladder).tap)[511]
+        print(f"carry_512_wiring_shift_lsb = {carry - bare:.5f}")
     if {0, 511, 512, 1023} <= set(table):
         lsb = (table[1023]["tap"] - table[0]["tap"]) / 1023
         print(f"carry_512_transistor_lsb = {(table[512]['tap'] - table[511]['tap']) / lsb - 1:.5f}")
