@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and
 worked only from the specification, the architecture and the locked limits.
 They worked concrete cases by hand and with small numerical models, without
 circuit simulation. A second reading of the plan later added cases S1 and S2.
+The first whole circuit, run with the sign-off's fixed seeds, added cases R1 to
+R4, and a reading of the changed replica loop added CR1 to CR4.
 Each row below gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it. A covering run that does not
 exist yet is marked pending, and stands in ``signoff/pending`` too.
@@ -56,8 +58,9 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
      - A metal resistor of half the switch resistance in each rung. Ron
        at most 2R/2500 at every corner. Wiring printed by the layout
        script and matched within 1 ohm.
-     - switch_error at every corner (schematic now, extracted array
-       pending); wiring table pending with the layout
+     - switch_error at every corner on the extracted array; array_carry
+       in the array's own configuration; the wiring check of
+       ``make layout`` and its table in the layout note
    * - DR6
      - A small lvt OTA pair (2.4 mV sigma, 54 ohm of switch mismatch) can
        drive VS near 0.57 V, where the VS-rail inverters stop at -40 C, and
@@ -67,7 +70,8 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
        1000 um2, an equal NMOS load, and string and divider resistors of at
        least 3000 um2. VS may rest at AVDD.
      - vs_loop VS figure held to 0.75 V .. AVDD at every corner; the VS loop
-       in every linearity seed (pending)
+       in every seed of the linearity bench; see R1 for the fix that
+       replaced this one
    * - DR7
      - The feedback factor from VS to M is -59 to -65 dB, so an OTA with
        70 dB only at ss_cold leaves no loop gain at hot corners.
@@ -82,7 +86,7 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
      - Corners sf_cold and fs_cold, both at 1.62 V and -40 C, with the
        kit's own meaning of sf and fs.
      - function, switch_error, settling and vs_loop at both corners; fs at
-       1.62 V and 85 C outside CI (pending)
+       1.62 V and 85 C in the crossing runs (``make crossings``)
    * - DR9
      - A synchronous reset never acts with TCLK stopped, and TEST_EN
        rising on a TCLK edge breaks recovery timing.
@@ -96,7 +100,8 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
        segments per unit raise the 99th percentile to 0.90 LSB.
      - minor
      - At most four segments per unit.
-     - dnl row, 20 seeds at every corner (pending, with the model)
+     - dnl row, 20 seeds at every corner on the model, with parameters
+       solved from the extracted array
    * - S1
      - In test mode at code 512 with zero trim, the trim DAC's 64 unit
        currents add 11.3 mV at TAP, so the tester reads a ladder error of
@@ -114,6 +119,82 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
        and capacitance-only extraction hides it from every bench.
      - serious
      - Rung wiring must be half the leg wiring within 1 ohm, and the
-       printed wiring resistances are added to the extracted ladder netlist
-       used by the carry and linearity benches.
-     - pending, with the layout
+       printed wiring resistances are added to the ladder that the
+       linearity bench solves. The sign-off's resistance extraction of the
+       array stops with a Magic crash, so the carry bench sees the
+       capacitance only.
+     - the wiring check of ``make layout``, which fails the build;
+       tests/test_ladder_wiring.py; the linearity bench's printed shift of
+       the 512 carry (+0.0011 LSB at tt); the carry bench's part is
+       pending as a tool fault
+   * - R1
+     - With mismatch, VS sat at AVDD in 10 of 20 carry-bench samples at tt
+       and fell to 0.757 V in one sf_cold sample, and the vs_loop bench
+       found no unity-gain crossing in 10 of 36 samples. The loop's input
+       error (0.57 mV sigma) was larger than its control window (-0.2 to
+       +0.3 mV at tt).
+     - serious
+     - See CR1. The OTA's pair is 4 x 120/12.5 lvt a side with its body at
+       AVDD, its load stacked lvt units, and its input error about 0.25 mV
+       sigma.
+     - vs_mismatch rows vs_mismatch_floor, vs_mismatch_headroom,
+       vs_mismatch_loop_gain and vs_mismatch_stability, 20 samples at
+       every corner
+   * - R2
+     - The signoff target passed over configurations named
+       ``signoff/wip_*``.
+     - minor
+     - The target runs every configuration in ``signoff/`` except the
+       limits files, which are included by one.
+     - ``make signoff`` in CI
+   * - R3
+     - benches/ladder.sp and benches/buffer_step.sp were run by nothing.
+     - minor
+     - The ladder bench runs at every corner with rows for the drivers'
+       break-before-make gaps (1 to 5 ns). The buffer step bench was
+       removed, because the settling bench steps the whole core.
+     - switch_nonoverlap_on and switch_nonoverlap_off at every corner
+   * - R4
+     - The buffer's open-loop gain was 65.2 dB at ff_hot and 0.1 V out after
+       two attempts, against the project's 75 dB.
+     - minor
+     - Third attempt: a standard-Vt output device of 120 um by 0.35 um,
+       whose higher Vsg leaves the PMOS cascode its headroom at ff_hot.
+       The worst gain is now 78.2 dB.
+     - buffer_gain and buffer_stability at every corner
+   * - CR1
+     - No device area closes R1. The ratio term needs about ten times the
+       resistor area, and the OTA about 150 times its area.
+     - serious
+     - The replica pair carries four times the current of one whole leg at
+       its largest, 90 uA, so each drop is about 7 mV. The string halves
+       are 6.6 kOhm of 16,500 um2 each and the divider halves 120 kOhm of
+       12,100 um2.
+     - the rows of R1; supply_current at tt (277.5 uA)
+   * - CR2
+     - A larger switch Ron widens the window only by a factor of two and
+       moves the 512 carry past -0.11 LSB at sf_cold.
+     - serious
+     - None needed. The lever was dropped in favour of CR1, and the
+       switches keep their width.
+     - switch_error at every corner
+   * - CR3
+     - 85 dB of OTA gain leaves 15 to 17 dB of loop gain where VS sits
+       high, and the larger drops raise the loop's crossover toward the
+       OTA's second pole.
+     - minor
+     - A loop-gain row at 20 dB. The Miller capacitor grew from 2 pF,
+       which left 36 to 52 degrees at ss_cold, to 10 pF.
+     - vs_mismatch_loop_gain and vs_mismatch_stability, 20 samples at
+       every corner; vs_loop_stability at every corner
+   * - CR4
+     - The compensated switch resistance moves the 512 carry by -0.056 LSB
+       at sf_cold and +0.03 LSB at ff_hot, and the metal's temperature
+       coefficient adds about -0.015 LSB at -40 C.
+     - minor
+     - The rung metal stays at 3.9 ohm. On the schematic's carry bench it
+       gives -0.049 LSB at sf_cold and +0.040 LSB at ff_hot, where 5 ohm
+       gave -0.032 and +0.060. The temperature coefficient is in the
+       transistor runs, and the model's own term is pending.
+     - switch_error at every corner on the extracted array; the model's
+       term pending in ``signoff/pending``

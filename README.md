@@ -72,8 +72,9 @@ The function bench at typical gives the plot below.
 ## Getting started
 
 You need the machine's `signoff` command, ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
-`$FLOW_HOME`, and Python 3 with the packages in `requirements.txt`. `signoff`
+Icarus Verilog 13, Magic 8.3 with the kit's set-up, the SKY130 PDK under
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with the
+packages in `requirements.txt`. `signoff`
 is the project's sign-off: it runs every bench at every corner and holds each
 figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failure stands in
@@ -83,6 +84,11 @@ Run the typical function bench and plot VOUT against code into
 `doc/figures/function_tt.png`:
 
     make sim-function
+
+Draw the ladder array and print its wiring table (the GDS goes to
+`build/layout/ladder_array.gds`):
+
+    make layout
 
 Run the tests:
 
@@ -95,15 +101,24 @@ Run the whole sign-off, as CI does:
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/dac10.toml carry --corner ss_cold`.
 
+Run the shortest bench of each block at the crossings of the supply,
+temperature and process ranges, outside CI. The tables go to
+`doc/crossings.md`:
+
+    make crossings
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file, with dac_core and dac10 above the leaf blocks |
+| layout/ | Magic Tcl script that draws the ladder array |
+| model/ | Nodal model of the ladder, DNL and INL |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |
 | tb/ | Icarus testbenches of the sequencer |
 | flow/ | Stock OpenROAD flow settings for the sequencer |
-| signoff/ | Sign-off configuration, locked limits, open items |
+| signoff/ | Sign-off configurations, locked limits, open items |
+| crossings/ | Configuration of the crossing runs, outside sign-off |
 | doc/ | Design review, design notes, figures |
 | tests/ | pytest tests and planted faults |
