@@ -62,7 +62,7 @@ def main(argv=None):
     trace.plot([instant * 1e6 for _, instant in SAMPLES], vout, "o")
     trace.set_xlabel("time (us)")
     trace.set_ylabel("VOUT (V)")
-    trace.set_title("dac10 function bench, schematic, tt\n"
+    trace.set_title("dac10 function bench, tt, extracted ladder array with schematic blocks\n"
                     "(run: signoff sim signoff/dac10.toml function --corner tt)", fontsize=9)
     transfer.plot([0, 1023], [0, 1023 * VREF / 1024], linewidth=0.8, color="gray", label="VREF x code / 1024")
     transfer.plot(codes, vout, "o", label="sampled VOUT")
