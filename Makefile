@@ -28,8 +28,10 @@ layout: build/layout/ladder_array.gds
 
 build/layout/ladder_array.gds: layout/ladder_array.tcl
 	rm -f $@ build/layout/ladder_wiring.csv
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_array.tcl </dev/null
-	test -s $@ || { echo "layout/ladder_array.tcl wrote no GDS"; exit 1; }
+	mkdir -p $(dir $@)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_array.tcl </dev/null > build/layout/magic.log 2>&1; \
+	grep -E '^(segment|pmos|[0-9]+ bus|path|leg|rung|shunt|switch straps|nmos drain|wiring check|ladder_array|wrote)' build/layout/magic.log; \
+	test -s $@ || { tail -20 build/layout/magic.log; echo "layout/ladder_array.tcl wrote no GDS, see build/layout/magic.log"; exit 1; }
 
 # Run the typical function bench and plot VOUT against code
 sim-function: logic

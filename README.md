@@ -37,37 +37,61 @@ sequencer steps the ladder through its ten carries for the production tester.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/dac10.toml` on this commit's netlists, at the five corners
-tt, ss_cold, ff_hot, sf_cold and fs_cold. Worst is the worst corner or sample.
-The linearity rows need the error model, which is not built yet, and stand
-open in `signoff/pending` with the buffer's gain.
+The ladder array is drawn and extracted. Every bench that holds the ladder
+simulates the extracted array (capacitance only) with the other blocks as
+schematics, marked "extracted array" below. Benches without the ladder run on
+the schematics. DNL and INL come from the numpy model with every resistance and
+switch solved from the extracted array in each sample. All figures come from one
+run of `make signoff` (the CI run) on this commit, at the five corners tt,
+ss_cold, ff_hot, sf_cold and fs_cold. Worst is the worst corner or sample. The
+model's agreement with the transistors is not built yet and stands open in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.57 LSB | sf_cold | schematic |
-| Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | schematic |
-| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.49 LSB | sf_cold | schematic |
-| Offset at code 128 before trim, 10 seeds (quoted) | none | -5.7 to 1.2 LSB | all corners | schematic |
-| Buffer input offset before trim, sigma of 30 seeds | at most 2.3 mV | 1.18 mV | tt | schematic |
+| DNL over all codes, 20 seeds | within 0.9 LSB | 0.563 LSB | ff_hot, sample 16 | model, extracted array |
+| DNL stretch goal (printed) | within 0.5 LSB | 0.563 LSB (missed in 4 of 100 runs) | ff_hot, sample 16 | model, extracted array |
+| INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.328 LSB | ff_hot, sample 16 | model, extracted array |
+| Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.85 LSB | sf_cold | extracted array |
+| Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | extracted array |
+| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.43 LSB | sf_cold | extracted array |
+| Offset at code 128 before trim, 10 seeds (quoted) | none | -2.8 to 5.1 LSB | all corners | extracted array |
+| Buffer input offset before trim, sigma of 30 seeds | at most 2.3 mV | 1.19 mV | tt | schematic |
 | Trim span, code 0 to 127 at 27 C and 1.8 V | at least 31.75 LSB | 32.8 LSB | ff_hot | schematic |
-| Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.42 us | ss_cold | schematic |
-| Settling of the falling step (printed) | at most 2 us | 0.54 us | fs_cold | schematic |
-| Supply current at code 512, load excluded | at most 350 uA | 199 uA | tt | schematic |
-| Test-mode carry steps against a static sweep | at most 0.2 LSB | 0.001 LSB | tt | schematic |
-| TEST_OUT against the ideal tap in test mode | at most 0.5 LSB of the tap | 0.21 LSB | tt | schematic |
-| Replica-loop OTA gain | at least 70 dB (ss_cold), 85 dB (all) | 91.9 dB | fs_cold | schematic |
-| Replica-loop phase margin | at least 45 deg | 81.6 deg | sf_cold | schematic |
-| VS rail | 0.75 V to AVDD | 0.83 V | sf_cold | schematic |
-| Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 56.5 deg | fs_cold | schematic |
-| Buffer open-loop gain | at least 75 dB | 65.2 dB (missed) | ff_hot | schematic |
+| Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.35 us | ss_cold | extracted array |
+| Settling of the falling step (printed) | at most 2 us | 0.39 us | ss_cold | extracted array |
+| Supply current at code 512, load excluded | at most 350 uA | 277 uA | tt | extracted array |
+| Test-mode carry steps against a static sweep | at most 0.2 LSB | 0.001 LSB | tt | extracted array |
+| TEST_OUT against the ideal tap in test mode | at most 0.5 LSB of the tap | 0.31 LSB | tt | extracted array |
+| Replica-loop OTA gain | at least 70 dB (ss_cold), 85 dB (all) | 93.2 dB | fs_cold | schematic |
+| Replica-loop phase margin, no mismatch | at least 45 deg | 70.4 deg | sf_cold | extracted array |
+| VS rail under mismatch, 20 seeds | 0.75 V to AVDD - 0.1 V | 0.825 V, and 0.605 V below AVDD | sf_cold, fs_cold | extracted array |
+| Replica loop gain under mismatch, 20 seeds | at least 20 dB | 46.6 dB | ff_hot | extracted array |
+| Replica-loop phase margin under mismatch, 20 seeds | at least 45 deg | 68.2 deg | sf_cold | extracted array |
+| Switch driver break-before-make gaps | 1 ns to 5 ns | 1.93 ns to 3.74 ns | ff_hot, sf_cold | extracted array |
+| Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 61.0 deg | ff_hot | schematic |
+| Buffer open-loop gain | at least 75 dB | 78.2 dB | sf_cold | schematic |
+| Ladder array DRC (KLayout deck and Magic) and LVS | no error, a match | clean, match | | layout |
+| Ladder array 511 to 512 carry, gates at fixed levels | within 0.2 LSB | 0.035 LSB | ff_hot | extracted array |
 | Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus | RTL |
 | Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.13 ns | fast | routed |
-| DNL, INL, model agreement | 0.9, 1.5, 0.2 LSB | not built | | model |
+| Model against the transistors, INL at 17 codes | within 0.2 LSB | not built | | model |
+
+The replica loop's residual Rn - Rp of one leg stays between -0.94 ohm and
++1.31 ohm over the 100 mismatch runs of the vs_mismatch bench, and VS settles
+within 10 mV of its operating point 49 us after power-up at tt and 96 us at
+ff_hot, the slowest corner (vs_loop bench, extracted array). The wiring
+resistances of the drawn array are printed by `make layout`. The transistor
+benches cannot see them, since the array is extracted with capacitance only,
+and the linearity bench adds them in the model, where they move the 512 carry
+by +0.0011 LSB. The shortest bench of each block was also run at six crossings
+of the ranges outside CI, and every row held there (`doc/crossings.md`).
 
 The function bench at typical gives the plot below.
 
 ![VOUT of the function bench at tt](doc/figures/function_tt.png)
+
+![Layout of the ladder array](doc/figures/ladder_array_layout.png)
 
 ## Getting started
 
