@@ -101,7 +101,6 @@ reset
 op
 set tap511 = $&v(tap)
 set n8_511 = $&v(xdut.n8)
-set s9_511 = $&v(xdut.s9)
 
 * code 512
 alterparam b0=0
