@@ -44,7 +44,7 @@ module dac_logic_tb;
   // Samples are taken mid-period; first_edge is the rising edge that must
   // bring step first_step, counted from the first edge after the call.
   task automatic check_sequence(input string what, input int first_edge, input int codes,
-                                input int first_step = 0);
+                                input int first_step = 0, input bit stir_code = 1'b0);
     for (int edge_count = 1; edge_count < first_edge; edge_count++) begin
       @(posedge tclk);
       #(HALF_PERIOD);
@@ -53,11 +53,29 @@ module dac_logic_tb;
     for (int step = first_step; step < first_step + codes; step++) begin
       for (int period = 0; period < 2; period++) begin
         @(posedge tclk);
-        #(HALF_PERIOD);
+        if (stir_code) begin
+          #(HALF_PERIOD / 2);
+          code = 10'((step * 613 + period * 97 + 5) % 1024);
+          #(HALF_PERIOD / 2);
+        end else begin
+          #(HALF_PERIOD);
+        end
         check(what, expected_code(step), 1'b1);
       end
     end
   endtask
+
+  // Stop a hung sequence
+  // A wait on an edge of a stopped clock never returns, so the bench ends
+  // itself after 1000 periods, about five times its own length.
+  initial begin
+    #(HALF_PERIOD * 2000);
+    failures++;
+    $display("FAIL watchdog at %0t: the bench did not finish", $time);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
 
   initial begin
     $display("dac_logic_tb: normal mode");
@@ -125,6 +143,30 @@ module dac_logic_tb;
     check("stopped clock, enabled", code, 1'b1);
     clock_on = 1'b1;
     check_sequence("restarted clock", 3, 4);
+
+    $display("dac_logic_tb: clock stopped mid-sequence");
+    check_sequence("before the stop", 1, 3, 4);
+    #(HALF_PERIOD / 2);
+    clock_on = 1'b0;
+    code = 10'd45;
+    #(HALF_PERIOD * 7);
+    check("stopped in test mode", expected_code(6), 1'b1);
+    code = 10'd900;
+    #(HALF_PERIOD * 7);
+    check("still stopped in test mode", expected_code(6), 1'b1);
+    clock_on = 1'b1;
+    check_sequence("after the restart", 1, 4, 7);
+
+    $display("dac_logic_tb: CODE changing in test mode");
+    check_sequence("code stirred", 1, 14, 11, 1'b1);
+    #(HALF_PERIOD / 3);
+    code = 10'd123;
+    test_en = 1'b0;
+    #1;
+    check("exit after stirring", 10'd123, 1'b0);
+    code = 10'd654;
+    #1;
+    check("normal mode after stirring", 10'd654, 1'b0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
