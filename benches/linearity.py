@@ -15,6 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import buffer as output_buffer  # noqa: E402
+from model import metal, noise  # noqa: E402
+from model.dac import VOUT_LSB, Dac, error_lsb, worst_dnl_vout, worst_inl_vout  # noqa: E402
 from model.ladder import (  # noqa: E402
     BITS,
     RUNGS,
@@ -23,6 +26,7 @@ from model.ladder import (  # noqa: E402
     code_bits,
     dnl,
     solve,
+    tap_resistance,
     with_wiring,
     worst,
     worst_dnl,
@@ -438,21 +442,313 @@ def report(table, directory, wiring=None):
     return ladder
 
 
+# Buffer, trim and metal blocks
+
+# Ladder codes whose open-circuit tap drives the buffer: both ends of the span and the middle
+BUFFER_CODES = (86, 512, 938)
+TRIM_ENDS = (0, output_buffer.TRIM_CODES - 1)
+SEGMENT_LENGTH = 86.99
+METAL_TEMPERATURES = (-40.0, 85.0)
+PROBE_CURRENT = {"metal": 1e-3, "poly": 1e-6}
+BLOCK_PROBES = ["src", "tap", "out", "fbg", "mc", "mh", "chk"]
+POINT_LINE = re.compile(r"^point (\w+)$")
+
+# Poly thermal noise must come within this ratio of 4kTR
+POLY_NOISE_TOLERANCE = 0.1
+
+
+def block_points(levels):
+    """Source level and trim code of each operating point, by name."""
+    low, middle, high = levels
+    return {
+        "low": (low, output_buffer.TRIM_ZERO),
+        "middle": (middle, output_buffer.TRIM_ZERO),
+        "high": (high, output_buffer.TRIM_ZERO),
+        "trim_low": (middle, TRIM_ENDS[0]),
+        "trim_high": (middle, TRIM_ENDS[1]),
+    }
+
+
+def block_deck_text(header, netlist, vdd, levels, segment_length):
+    low, high = (f"{value:g}" for value in METAL_TEMPERATURES)
+    lines = [
+        "dac10 buffer, trim and rung metal for the model",
+        f".include {header}",
+        f".include {netlist}",
+        "* KLU breaks .noise, so the sparse solver is used.",
+        ".options sparse reltol=1e-6 vntol=1e-9 abstol=1e-14",
+        "",
+        "* supply and bias current",
+        f"VAVDD avdd 0 {vdd}",
+        "IBIAS avdd ibias 5u",
+        "XBIAS ibias ib_buf ib_ota ib_trim avdd 0 bias",
+        "",
+        "* replica-loop OTA input as the load of IB_OTA",
+        "XOTA ib_ota ib_ota avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58",
+        "",
+        "* buffer and trim DAC into 10 pF and 5 kOhm",
+        "XBUF tap out fb ib_buf avdd 0 buffer",
+        "XTRIM t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd 0 trim_dac",
+        "CLOAD out 0 10p",
+        "RLOAD out 0 5k",
+        "",
+        "* ladder source, two unit paths in parallel",
+        "* Segments are stretched to the solved Thevenin resistance at TAP, so the",
+        "* thermal noise and the trim currents' drop match the ladder's.",
+        f"VSRC src 0 dc {levels[1]:.12g} ac 1",
+    ]
+    for path in (1, 2):
+        nodes = ["src"] + [f"s{path}_{k}" for k in range(1, 4)] + ["tap"]
+        for k in range(4):
+            lines.append(f"XRS{path}_{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po "
+                         f"w=5.73 l={segment_length:.4f}")
+    lines += ["", "* trim word through 1 kOhm"]
+    for k in range(7):
+        lines.append(f"VT{k} vt{k} 0 0")
+        lines.append(f"RT{k} vt{k} t{k} 1k")
+    lines += [
+        "VOFF voff 0 0",
+        "ROFF voff off 1k",
+        "",
+        "* rung metal at both ends of the temperature range",
+        f"IMC 0 mc {PROBE_CURRENT['metal']:g}",
+        f"RMC mc 0 sky130_fd_pr__res_generic_m1 w=0.4 l=12.6 temp={low}",
+        f"IMH 0 mh {PROBE_CURRENT['metal']:g}",
+        f"RMH mh 0 sky130_fd_pr__res_generic_m1 w=0.4 l=12.6 temp={high}",
+        "",
+        "* one poly segment alone, to show that poly makes thermal noise",
+        f"ICHK 0 chk dc {PROBE_CURRENT['poly']:g} ac 1",
+        f"XRCHK chk 0 0 sky130_fd_pr__res_high_po w=5.73 l={SEGMENT_LENGTH}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+    ]
+    vectors = "v(src) v(tap) v(out) v(xbuf.fbg) v(mc) v(mh) v(chk)"
+    redirect = ">"
+    for name, (level, trim) in block_points(levels).items():
+        lines.append(f"* point {name}")
+        lines.append(f"alter vsrc dc={level:.12g}")
+        for k in range(7):
+            lines.append(f"alter vt{k} dc={vdd if trim >> k & 1 else 0}")
+        lines.append("op")
+        lines.append(f'echo "point {name}" {redirect} block_probes.txt')
+        lines.append(f"print {vectors} >> block_probes.txt")
+        redirect = ">>"
+    lines.append("* noise at the middle level and trim code 64")
+    lines.append(f"alter vsrc dc={levels[1]:.12g}")
+    for k in range(7):
+        lines.append(f"alter vt{k} dc={vdd if output_buffer.TRIM_ZERO >> k & 1 else 0}")
+    band = noise.BAND
+    lines += [
+        f"noise v(out) vsrc dec 20 {band[0]:g} {band[1]:g}",
+        "setplot previous",
+        "wrdata buffer_noise.txt onoise_spectrum",
+        "noise v(chk) ichk dec 1 1k 100k",
+        "setplot previous",
+        "wrdata poly_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_ngspice(directory, deck, log):
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    for pattern in ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence",
+                    "transient op", "aborted"):
+        if pattern in text.lower():
+            line = next(item for item in text.splitlines() if pattern in item.lower())
+            raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
+
+
+def simulate_blocks(directory, levels, segment_length):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = directory / "blocks.sp"
+    deck.write_text(block_deck_text(header, netlist, vdd, levels, segment_length))
+    for name in ("block_probes.txt", "buffer_noise.txt", "poly_noise.txt"):
+        if (directory / name).exists():
+            (directory / name).unlink()
+    run_ngspice(directory, deck, directory / "blocks.log")
+
+
+def read_block_probes(path):
+    """Probed voltages of each named block operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"block probe file {path} is missing")
+    table, point = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        header = POINT_LINE.match(line.strip())
+        if header:
+            point = header.group(1)
+            if point in table:
+                raise BenchError(f"{path}:{number}: point {point} appears twice")
+            table[point] = {}
+            continue
+        match = PROBE_LINE.match(line)
+        if not match or point is None:
+            raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
+        name = re.fullmatch(r"v\((.+)\)", match.group(1).lower())
+        if not name:
+            raise BenchError(f"{path}:{number}: unknown probe {match.group(1)}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unreadable value '{match.group(2)}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: value {value}")
+        table[point][name.group(1).split(".")[-1]] = value
+    expected = list(block_points((0, 0, 0)))
+    if sorted(table) != sorted(expected):
+        raise BenchError(f"{path} holds points {sorted(table)}, not {sorted(expected)}")
+    for point, values in table.items():
+        missing = [name for name in BLOCK_PROBES if name not in values]
+        if missing:
+            raise BenchError(f"{path}: point {point} lacks {', '.join(missing)}")
+    return table
+
+
+def solve_blocks(table, directory, temperature):
+    """Buffer terms, metal coefficient and output noise from the block runs."""
+    ends = [table[name] for name in ("low", "middle", "high")]
+    try:
+        buffer = output_buffer.from_operating_points(
+            [values["src"] for values in ends],
+            [values["out"] for values in ends],
+            [values["fbg"] for values in ends],
+            [table["trim_low"]["out"], table["trim_high"]["out"]],
+        )
+        metal_ohms = [table["low"][name] / PROBE_CURRENT["metal"] for name in ("mc", "mh")]
+        tc1 = metal.temperature_coefficient(METAL_TEMPERATURES, metal_ohms)
+        frequency, density = noise.read_spectrum(directory / "buffer_noise.txt")
+        rms = noise.integrate(frequency, density)
+        poly_frequency, poly_density = noise.read_spectrum(directory / "poly_noise.txt")
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+    # poly must make thermal noise, or the estimate misses the ladder and the feedback
+    poly_resistance = table["low"]["chk"] / PROBE_CURRENT["poly"]
+    poly_ratio = float(poly_density[0] / noise.thermal_density(poly_resistance, temperature))
+    if abs(poly_ratio - 1) > POLY_NOISE_TOLERANCE:
+        raise BenchError(f"a res_high_po segment makes {poly_ratio:.3g} of its thermal noise in .noise")
+
+    middle = table["middle"]
+    fit_error = float(output_buffer.transfer(buffer, middle["src"]) - middle["out"])
+    return buffer, {
+        "fit_error": fit_error,
+        "metal_temperatures": list(METAL_TEMPERATURES),
+        "metal_ohms": metal_ohms,
+        "tc1": tc1,
+        "noise_rms": rms,
+        "poly_noise_ratio": poly_ratio,
+    }
+
+
+def report_model(ladder, wiring, directory, blocks=None):
+    """The composed VOUT model: buffer, trim, rung metal over temperature and noise."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP", metal.REFERENCE_TEMPERATURE))
+    wired = with_wiring(ladder, wiring)
+    levels = [float(value) for value in solve(wired, BUFFER_CODES).tap]
+    source = tap_resistance(wired)
+    segment_length = SEGMENT_LENGTH * 2 * source / float(np.mean(ladder.rung_poly))
+    if blocks is None:
+        print(f"simulating the buffer, trim DAC and rung metal behind {source:.1f} ohm")
+        simulate_blocks(directory, levels, segment_length)
+        blocks = directory
+    buffer, figures = solve_blocks(read_block_probes(Path(blocks) / "block_probes.txt"), Path(blocks), temperature)
+
+    # rung metal and wiring over temperature; the solved metal is already at this corner
+    tc1 = figures["tc1"]
+    drawn = metal.REFERENCE_TEMPERATURE
+    corner_wiring = metal.wiring_at(wiring, tc1, drawn, temperature)
+    dac = Dac(ladder, buffer, corner_wiring)
+    carry = dnl(solve(with_wiring(ladder, corner_wiring)).tap)[511]
+    at_reference = metal.ladder_at(ladder, tc1, temperature, drawn)
+    carry_reference = dnl(solve(with_wiring(at_reference, wiring)).tap)[511]
+
+    # VOUT over all codes
+    dnl_value, dnl_code = worst_dnl_vout(dac)
+    inl_value, inl_code = worst_inl_vout(dac)
+    rms = figures["noise_rms"]
+    band = noise.BAND
+    print(f"worst DNL at VOUT {dnl_value:+.4f} LSB at code {dnl_code}, "
+          f"worst INL at VOUT {inl_value:+.4f} LSB at code {inl_code}")
+    print(f"noise estimate from .noise, {band[0]:g} Hz to {band[1] / 1e6:g} MHz, "
+          f"source {source / 1e3:.3f} kOhm, load 10 pF and 5 kOhm: {rms * 1e6:.1f} uV rms")
+    print(f"buffer_open_loop_gain_db = {20 * math.log10(buffer.open_loop_gain):.3f}")
+    print(f"buffer_feedback = {buffer.feedback:.7f}")
+    print(f"buffer_gain_error_lsb = {output_buffer.gain_error(buffer) * 1024:.4f}")
+    print(f"buffer_offset_mv = {output_buffer.input_offset(buffer) * 1e3:.4f}")
+    print(f"buffer_fit_error_lsb = {figures['fit_error'] / VOUT_LSB:.5f}")
+    print(f"trim_step_lsb = {buffer.trim_step / VOUT_LSB:.5f}")
+    print(f"vout_error_128_lsb = {float(error_lsb(dac, [128])[0]):.4f}")
+    print(f"rung_metal_tc1_per_k = {tc1:.6g}")
+    print(f"carry_512_metal_tc_lsb = {carry - carry_reference:.5f}")
+    print(f"noise_source_kohm = {source / 1e3:.4f}")
+    print(f"poly_noise_ratio = {figures['poly_noise_ratio']:.4f}")
+    print(f"noise_uv_rms = {rms * 1e6:.3f}")
+    print(f"noise_lsb_rms = {rms / VOUT_LSB:.5f}")
+    print(f"dnl_vout_lsb = {abs(dnl_value):.5f}")
+    print(f"dnl_vout_code = {dnl_code}")
+    print(f"inl_vout_lsb = {abs(inl_value):.5f}")
+    print(f"inl_vout_code = {inl_code}")
+
+    # parameters for the model
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER"),
+        "seed": os.environ.get("SIGNOFF_SEED"),
+        "temperature": temperature,
+        "ladder": ladder.as_dict(),
+        "wiring": wiring or {},
+        "wiring_temperature": drawn,
+        "buffer": buffer.as_dict(),
+        "buffer_levels": {"codes": list(BUFFER_CODES), "source_v": levels, "fit_error_v": figures["fit_error"]},
+        "metal": {
+            "temperatures": figures["metal_temperatures"],
+            "ohms": figures["metal_ohms"],
+            "tc1_per_k": tc1,
+            "reference_temperature": drawn,
+        },
+        "noise": {
+            "band_hz": list(band),
+            "rms_v": rms,
+            "source_resistance": source,
+            "load": "10 pF and 5 kOhm",
+            "estimate": "integrated .noise spectrum at VOUT, code 512 level, trim code 64",
+        },
+    }
+    (directory / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
+    return dac
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ladder DNL and INL from operating points and the nodal model")
+    parser = argparse.ArgumentParser(description="Ladder and VOUT linearity from operating points and the model")
     parser.add_argument("--wiring", help="CSV of path,ohms added in series before the 1024-code solve")
     parser.add_argument("--probes", help="solve from a probe file already written, without simulating")
+    parser.add_argument("--blocks", help="with --probes, a folder of block runs already written")
     args = parser.parse_args(argv)
     try:
+        start = time.process_time()
         directory = Path(os.environ.get("SIGNOFF_DIR", "."))
         directory.mkdir(parents=True, exist_ok=True)
         wiring = read_wiring(args.wiring) if args.wiring else None
+        if args.blocks and not args.probes:
+            raise BenchError("--blocks needs --probes")
         if args.probes:
             probes = Path(args.probes)
         else:
             print(f"simulating codes {', '.join(map(str, CODES))} at {os.environ.get('SIGNOFF_CORNER')}, "
                   f"sample {os.environ.get('SIGNOFF_SEED')}")
-            start = time.process_time()
             wall = time.time()
             probes = simulate(directory, CODES)
             child = os.times()
@@ -463,7 +759,16 @@ def main(argv=None):
             if sorted(table) != sorted(CODES):
                 raise BenchError(f"{probes} holds codes {sorted(table)}, not {sorted(CODES)}")
             print(f"vs_v = {table[CODES[1]].get('vs', float('nan')):.5f}")
-        report(table, directory, wiring)
+        ladder = report(table, directory, wiring)
+
+        # A probe file alone re-solves the ladder; the VOUT model needs block runs too
+        if args.probes and not args.blocks:
+            print("no block runs given, so the VOUT model is not solved")
+        else:
+            report_model(ladder, wiring, directory, args.blocks)
+        child = os.times()
+        print(f"bench used {child.children_user + child.children_system + time.process_time() - start:.1f} "
+              "CPU-seconds")
     except (BenchError, KeyError, OSError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         return 1

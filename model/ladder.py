@@ -107,9 +107,24 @@ def code_bits(codes=None):
 # Branch resistances
 
 
+def leg_error(ladder):
+    """Each leg's relative error against two mean rung units."""
+    return ladder.leg / (2 * np.mean(ladder.rung_poly)) - 1
+
+
+def switch_resistance(ladder, bits):
+    """Switch in series with each leg for every code: the PMOS when the bit is set, else the NMOS."""
+    return np.where(bits, ladder.pmos, ladder.nmos)
+
+
+def switch_imbalance(ladder):
+    """Residual Rn - Rp of each leg, left by the replica loop."""
+    return ladder.nmos - ladder.pmos
+
+
 def leg_path(ladder, bits):
-    """Leg k from its switch's supply to node Nk: PMOS to the pin when on, NMOS to ground when off."""
-    return ladder.leg + np.where(bits, ladder.pmos, ladder.nmos)
+    """Leg k from its switch's supply to node Nk."""
+    return ladder.leg + switch_resistance(ladder, bits)
 
 
 def termination_path(ladder):
@@ -204,6 +219,17 @@ def solve(ladder, codes=None):
 
 def tap_voltages(ladder, wiring=None):
     return solve(with_wiring(ladder, wiring)).tap
+
+
+def vref_drop(ladder, codes=None):
+    """Drop across the reference's source resistance with each code's input current."""
+    return ladder.source_resistance * solve(ladder, codes).input_current
+
+
+def tap_resistance(ladder, code=CODES // 2):
+    """Thevenin resistance of the ladder at TAP, shunt included, for one code."""
+    matrix, _ = nodal_system(ladder, code_bits([code]))
+    return float(np.linalg.inv(matrix[0])[TAP, TAP])
 
 
 # Linearity
