@@ -132,19 +132,23 @@ def simulate(directory, codes):
     probes = directory / "probes.txt"
     if probes.exists():
         probes.unlink()
-    log = directory / "linearity.log"
+    run_ngspice(directory, deck, directory / "linearity.log")
+    return probes
+
+
+def run_ngspice(directory, deck, log):
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+
     # A failed operating point falls back to a transient one, which is not trusted here
     for pattern in ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence",
-                    "transient op"):
+                    "transient op", "aborted"):
         if pattern in text.lower():
             line = next(item for item in text.splitlines() if pattern in item.lower())
             raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
-    return probes
 
 
 # Probe file
@@ -552,19 +556,6 @@ def block_deck_text(header, netlist, vdd, levels, segment_length):
         "",
     ]
     return "\n".join(lines)
-
-
-def run_ngspice(directory, deck, log):
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    for pattern in ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence",
-                    "transient op", "aborted"):
-        if pattern in text.lower():
-            line = next(item for item in text.splitlines() if pattern in item.lower())
-            raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
 
 
 def simulate_blocks(directory, levels, segment_length):

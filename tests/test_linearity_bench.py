@@ -209,3 +209,125 @@ def test_deck_drives_each_code():
         assert f"v(xlad.{name})" in text
     assert "XDRVT 0 gpt gnt avdd vs 0 switch_driver" in text
     assert "RREF vref_src vref 2.0" in text
+
+
+# Buffer, trim, rung metal and noise
+
+MODEL_CASES = ROOT / "tests" / "cases" / "model"
+BLOCKS = MODEL_CASES / "extracted_tt_blocks"
+
+
+def copy_blocks(tmp_path, edit=None):
+    folder = tmp_path / "blocks"
+    folder.mkdir()
+    for path in BLOCKS.iterdir():
+        text = path.read_text()
+        if edit and path.name in edit:
+            text = edit[path.name](text)
+        (folder / path.name).write_text(text)
+    return folder
+
+
+def scale_density(text, factor):
+    rows = (line.split() for line in text.splitlines())
+    return "\n".join(f"{frequency} {float(density) * factor:.12e}" for frequency, density in rows) + "\n"
+
+
+def halve_density(text):
+    return scale_density(text, 0.5)
+
+
+def test_recorded_blocks_give_the_model(tmp_path, monkeypatch, capsys):
+    print("solving recorded block runs of the extracted array at tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    status, figures, error = run_bench(
+        tmp_path, monkeypatch, capsys,
+        "--probes", str(MODEL_CASES / "extracted_tt_probes.txt"), "--blocks", str(BLOCKS))
+    assert status == 0, error
+    assert float(figures["buffer_open_loop_gain_db"]) == pytest.approx(84.913, abs=1e-3)
+    assert float(figures["trim_step_lsb"]) == pytest.approx(0.3026, abs=1e-4)
+    assert float(figures["rung_metal_tc1_per_k"]) == pytest.approx(3.1724e-3, rel=1e-4)
+    assert float(figures["noise_lsb_rms"]) == pytest.approx(0.22587, abs=1e-5)
+    assert float(figures["poly_noise_ratio"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["carry_512_metal_tc_lsb"]) == 0
+    assert float(figures["dnl_vout_lsb"]) == pytest.approx(float(figures["dnl_lsb"]), abs=0.01)
+    record = json.loads((tmp_path / "run" / "model_parameters.json").read_text())
+    assert record["buffer"]["trim_code"] == 64
+    assert record["noise"]["band_hz"] == [1.0, 100e6]
+    assert (tmp_path / "run" / "ladder_parameters.json").is_file()
+
+
+def test_buffer_figures_follow_the_probes(tmp_path, monkeypatch, capsys):
+    # Hand-check of the recorded points: gain from the ends, step from the trim extremes
+    table = linearity.read_block_probes(BLOCKS / "block_probes.txt")
+    low, high = table["low"], table["high"]
+    gain = (high["out"] - low["out"]) / (high["src"] - low["src"])
+    step = (table["trim_high"]["out"] - table["trim_low"]["out"]) / 127
+    buffer, _ = linearity.solve_blocks(table, BLOCKS, 27.0)
+    assert 1 / (buffer.feedback + 1 / buffer.open_loop_gain) == pytest.approx(gain, rel=1e-9)
+    assert buffer.trim_step == pytest.approx(step, rel=1e-12)
+    assert 1.99 < gain < 2.0
+
+
+def test_cold_corner_moves_the_metal(tmp_path, monkeypatch, capsys):
+    print("the recorded runs read as if taken at -40 C")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    cold = (233.15 / 300.15) ** 0.5
+    folder = copy_blocks(tmp_path, {"poly_noise.txt": lambda text: scale_density(text, cold)})
+    status, figures, error = run_bench(
+        tmp_path, monkeypatch, capsys,
+        "--probes", str(MODEL_CASES / "extracted_tt_probes.txt"), "--blocks", str(folder))
+    assert status == 0, error
+    # Metal taken at -40 C sits below its 27 C value, so back at 27 C the rungs grow and the carry rises
+    assert float(figures["carry_512_metal_tc_lsb"]) < -0.005
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        ({"block_probes.txt": lambda text: text.replace("point trim_high", "point trim_top")}, "points"),
+        ({"block_probes.txt": lambda text: text.replace("v(xbuf.fbg) = 6.1597", "v(xbuf.fbg) = nan")}, "nan"),
+        ({"block_probes.txt": lambda text: "\n".join(
+            line for line in text.splitlines() if not line.startswith("v(mh)"))}, "lacks"),
+        ({"block_probes.txt": lambda text: text.replace("v(out) = 1.0053", "v(out) = 1.00.53")}, "unreadable"),
+        ({"poly_noise.txt": halve_density}, "thermal noise"),
+        ({"buffer_noise.txt": lambda text: "\n".join(text.splitlines()[:100]) + "\n"}, "cover"),
+        ({"buffer_noise.txt": lambda text: ""}, "fewer"),
+    ],
+)
+def test_garbled_block_runs_fail(tmp_path, monkeypatch, capsys, edit, message):
+    print(f"garbling the block runs: {message}")
+    folder = copy_blocks(tmp_path, edit)
+    status, figures, error = run_bench(
+        tmp_path, monkeypatch, capsys,
+        "--probes", str(MODEL_CASES / "extracted_tt_probes.txt"), "--blocks", str(folder))
+    assert status == 1
+    assert message in error
+    assert "noise_lsb_rms" not in figures
+
+
+def test_missing_block_runs_fail(tmp_path, monkeypatch, capsys):
+    status, figures, error = run_bench(
+        tmp_path, monkeypatch, capsys,
+        "--probes", str(MODEL_CASES / "extracted_tt_probes.txt"), "--blocks", str(tmp_path / "absent"))
+    assert status == 1
+    assert "missing" in error
+
+
+def test_block_deck_drives_each_point():
+    print("reading the generated block deck")
+    text = linearity.block_deck_text("header.spice", "cells.spice", 1.8, [0.05, 0.3, 0.55], 87.0)
+    assert ".options sparse" in text
+    assert "set num_threads=1" in text
+    assert "XBUF tap out fb ib_buf avdd 0 buffer" in text
+    assert text.count("sky130_fd_pr__res_high_po w=5.73 l=87.0000") == 8
+    assert "temp=-40" in text and "temp=85" in text
+    points = text.split("* noise at")[0]
+    blocks = re.split(r"^\* point (?=\w)", points, flags=re.M)[1:]
+    trims = {"low": 64, "middle": 64, "high": 64, "trim_low": 0, "trim_high": 127}
+    for block in blocks:
+        name = block.split()[0]
+        levels = dict(re.findall(r"alter vt(\d) dc=(\S+)", block))
+        code = sum(1 << k for k in range(7) if float(levels[str(k)]) > 0)
+        assert code == trims[name], name
+    assert "noise v(out) vsrc dec 20 1 1e+08" in text
