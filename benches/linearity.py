@@ -658,7 +658,7 @@ def report_model(ladder, wiring, directory, blocks=None):
         blocks = directory
     buffer, figures = solve_blocks(read_block_probes(Path(blocks) / "block_probes.txt"), Path(blocks), temperature)
 
-    # rung metal and wiring over temperature; the solved metal is already at this corner
+    # The solved metal is already at this corner's temperature, so only the wiring moves.
     tc1 = figures["tc1"]
     drawn = metal.REFERENCE_TEMPERATURE
     corner_wiring = metal.wiring_at(wiring, tc1, drawn, temperature)
@@ -752,7 +752,7 @@ def main(argv=None):
             print(f"vs_v = {table[CODES[1]].get('vs', float('nan')):.5f}")
         ladder = report(table, directory, wiring)
 
-        # A probe file alone re-solves the ladder; the VOUT model needs block runs too
+        # A probe file alone re-solves the ladder, and the VOUT model needs block runs too.
         if args.probes and not args.blocks:
             print("no block runs given, so the VOUT model is not solved")
         else:

@@ -79,7 +79,7 @@ def from_operating_points(source, output, inverting, trim_outputs):
     if not source[high] > source[low]:
         raise ValueError("operating points need two different source levels")
 
-    # gain from the end points; the input pin follows the source one for one
+    # gain and feedback from the end points
     differential = (source - inverting)
     open_loop_gain = (output[high] - output[low]) / (differential[high] - differential[low])
     feedback = (inverting[high] - inverting[low]) / (output[high] - output[low])

@@ -27,7 +27,7 @@ def resistance_at(resistance, tc1, from_temperature, to_temperature, reference=R
 
 
 def ladder_at(ladder, tc1, from_temperature, to_temperature):
-    """Ladder with its rung metal moved to another temperature; poly and switches stay."""
+    """Ladder with its rung metal moved to another temperature, poly and switches unchanged."""
     metal = resistance_at(ladder.rung_metal, tc1, from_temperature, to_temperature)
     return replace(ladder, rung_metal=metal)
 
