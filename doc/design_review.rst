@@ -195,6 +195,8 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
      - The rung metal stays at 3.9 ohm. On the schematic's carry bench it
        gives -0.049 LSB at sf_cold and +0.040 LSB at ff_hot, where 5 ohm
        gave -0.032 and +0.060. The temperature coefficient is in the
-       transistor runs, and the model's own term is pending.
-     - switch_error at every corner on the extracted array; the model's
-       term pending in ``signoff/pending``
+       transistor runs, and the model carries it as its own term, with
+       tc1 taken from a simulation of res_generic_m1 in every sample.
+     - switch_error at every corner on the extracted array; the linearity
+       bench's carry_512_metal_tc_lsb (-0.016 LSB at sf_cold, +0.012 LSB at
+       ff_hot, model, mismatch off)

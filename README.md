@@ -137,7 +137,7 @@ temperature and process ranges, outside CI. The tables go to
 |---|---|
 | spice/ | One subcircuit a file, with dac_core and dac10 above the leaf blocks |
 | layout/ | Magic Tcl script that draws the ladder array |
-| model/ | Nodal model of the ladder, DNL and INL |
+| model/ | Error-and-noise model: the ladder's nodal equations, the buffer and trim, the rung metal over temperature, output noise, DNL and INL |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |
 | tb/ | Icarus testbenches of the sequencer |

@@ -27,3 +27,5 @@ DNL is taken against the average step from code 0 to code 1023. INL is taken aga
 The bench fails when ngspice fails or falls back to a transient operating point, when a probe is missing or unreadable, when the network residual exceeds 0.01 ppm, or when the model misses TAP by more than 0.005 LSB of the tap. The solved parameters are written to ladder_parameters.json in the run folder.
 
 Pass `--wiring FILE` with a CSV of `path,ohms` lines (paths leg0 to leg9, legT, rung1 to rung9 and shunt) to add layout wiring before the 1024-code solve. Pass `--probes FILE` to solve a probe file again without simulating.
+
+The bench also simulates the buffer, the trim DAC and a metal resistor in every sample and composes VOUT from them, as described in the VOUT error model note (doc/notes/vout-error-model.md).
