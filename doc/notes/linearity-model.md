@@ -28,4 +28,4 @@ The bench fails when ngspice fails or falls back to a transient operating point,
 
 Pass `--wiring FILE` with a CSV of `path,ohms` lines (paths leg0 to leg9, legT, rung1 to rung9 and shunt) to add layout wiring before the 1024-code solve. Pass `--probes FILE` to solve a probe file again without simulating.
 
-The bench also simulates the buffer, the trim DAC and a metal resistor in every sample and composes VOUT from them, as described in the VOUT error model note (doc/notes/vout-error-model.md).
+The bench also simulates the buffer, the trim DAC and a metal resistor in every sample and composes VOUT from them, as the design note on the VOUT error model describes.
