@@ -104,6 +104,12 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`.
 
+Set up a fresh clone with two commands, which install the Python packages and
+build the sequencer for d_cosim and the ladder array's GDS:
+
+    python3 -m pip install -r requirements.txt
+    make all
+
 Run the typical function bench and plot VOUT against code into
 `doc/figures/function_tt.png`:
 
