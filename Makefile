@@ -7,7 +7,7 @@ CONFIG := signoff/dac10.toml
 # Every configuration in signoff/, which the limits files are not: each is included by one
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout sim-function crossings test signoff clean
+.PHONY: all logic layout sim-function figures crossings test signoff clean
 
 all: logic layout
 
@@ -37,6 +37,21 @@ build/layout/ladder_array.gds: layout/ladder_array.tcl
 sim-function: logic
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/dac10.sim.function/spec/function/tt doc/figures/function_tt.png
+
+# Run the typical benches behind the datasheet's figures and redraw them
+# Each bench writes its own folder under build/signoff, which the plots read.
+RUNS := build/signoff/dac10.sim
+figures: logic layout
+	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
+	$(SIGNOFF) sim $(CONFIG) settling --corner tt -j 2
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 2
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt -j 2
+	$(PYTHON) scripts/plot_function.py $(RUNS).function/spec/function/tt doc/figures/function_tt.png
+	$(PYTHON) scripts/plot_glitch.py $(RUNS).function/spec/function/tt doc/figures/carry_glitch_tt.png
+	$(PYTHON) scripts/plot_settling.py $(RUNS).settling/spec/settling/tt doc/figures/settling_tt.png
+	$(PYTHON) scripts/plot_trim.py $(RUNS).trim/spec/trim/TRIMFOLDER doc/figures/trim_tt.png
+	$(PYTHON) scripts/plot_linearity.py $(RUNS).linearity/spec/linearity doc/figures/linearity_tt.png
+	$(PYTHON) scripts/plot_layout.py build/layout/ladder_array.gds doc/figures/ladder_array_layout.png
 
 # Run the shortest bench of each block at the crossings of the ranges, outside CI
 crossings: logic layout

@@ -64,6 +64,21 @@ let span_lsb = ($v127 - $v0)/lsb
 let step_lsb = span_lsb/127
 echo "output $v0 V at code 0, $v127 V at code 127, step $&step_lsb LSB"
 echo "span_lsb = $&span_lsb"
+
+* sweep the trim word for the transfer plot
+* The sweep goes to a file after the span is printed, so the bench's figure is unchanged.
+echo "* trim code, VOUT (V)" > trim_transfer.txt
+foreach code 0 16 32 48 64 80 96 112 127
+  let rest = $code
+  foreach bit 0 1 2 3 4 5 6
+    let level = rest - 2 * floor(rest / 2)
+    alterparam b$bit = $&level
+    let rest = floor(rest / 2)
+  end
+  reset
+  op
+  echo "$code $&v(out)" >> trim_transfer.txt
+end
 .endc
 
 .end

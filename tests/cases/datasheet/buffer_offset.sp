@@ -1,0 +1,4 @@
+buffer offset deck without a drawn cell
+
+.include spice/buffer.spice
+.end
