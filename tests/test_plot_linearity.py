@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.ladder import Ladder
-from scripts.plot_linearity import linearity, main, read_sample, worst_sample
+from scripts.plot_linearity import linearity, main, read_sample, reference_current, worst_sample
 
 
 def write_record(folder, msb_error, wiring=None):
@@ -27,6 +27,15 @@ def test_msb_leg_error_gives_its_carry(tmp_path):
     assert np.argmax(np.abs(dnl_values)) == 511
     assert len(inl_values) == 938 - 86 + 1
     assert inl_values[0] == pytest.approx(0) and inl_values[-1] == pytest.approx(0)
+
+
+def test_reference_current_of_the_ideal_ladder():
+    print("VREF current of the ideal ladder")
+    current = reference_current(Ladder.ideal())
+    # Code 512: 2R to VREF against R in parallel with 2R, so the tap is VREF/4
+    assert current[512] == pytest.approx(3 * 1.2 / (8 * 20e3), rel=1e-9)
+    assert current[0] == 0
+    assert current[1023] > current[512]
 
 
 def test_wiring_enters_the_ladder(tmp_path):

@@ -1,0 +1,352 @@
+# dac10 datasheet
+
+dac10 is a 10-bit voltage-output DAC hard macro for SKY130 microcontrollers. An
+R-2R ladder of res_high_po resistors switches each of its ten legs between VREF
+and ground, a shunt resistor halves the ladder's output, and a two-stage Miller
+buffer with a gain of 2 drives VOUT from 0.1 V to 1.1 V into 10 pF in parallel
+with 5 kOhm. The ladder is never trimmed. Its linearity rests on split switch
+drive: the ground switch of every leg takes its gate drive from a separate rail
+VS, which a replica loop sets so that the ground switch and the VREF switch of
+a leg have the same on-resistance. A 7-bit word trims the buffer's offset, and
+a test mode steps the ladder through its ten carries and brings the ladder tap
+to a pin, so that a production tester can measure every carry on every die.
+
+## Block diagram
+
+```
+                 +-----------+  code_sel[9:0]  +-----------------+      +--------------+   TAP   +-----------+
+ CODE[9:0] ----->|           |---------------->| switch drivers  |----->| R-2R ladder  |---+---->| buffer x2 |----> VOUT
+ TEST_EN ------->| dac_logic |                 | x11, P on AVDD, |      | res_high_po  |   |     +-----------+
+ TCLK ---------->|           |---+             | N on VS         |      | shunt R      |   |           ^
+                 +-----------+   | mux_en      +-----------------+      +--------------+   |           |
+                                 |                   ^ VS                      ^ VREF      |     +-----------+
+                                 |             +------------------+            |           |     | trim DAC  |<---- TRIM[6:0]
+                                 |             | replica pair and |<-----------+           |     +-----------+
+                                 |             | OTA, VS decoupled|                        |
+                                 |             | by cap_mim_m3_1  |                        |
+                                 |             +------------------+                        |
+                                 |                                    +----------+         |
+                                 +----------------------------------->| test mux |<--------+
+                                                                      +----------+----> TEST_OUT
+ IBIAS ----> bias mirror ----> buffer, VS OTA, trim DAC
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CODE[9:0] | in | AVDD CMOS | Output code, VOUT = VREF x code / 1024 |
+| TRIM[6:0] | in | AVDD CMOS | Offset trim, offset binary, code 64 is zero |
+| TEST_EN | in | AVDD CMOS | High starts the carry sequence, connects the ladder tap to TEST_OUT and turns the trim currents off. Low resets the sequencer at once |
+| TCLK | in | AVDD CMOS | 250 kHz tester clock, used only in test mode |
+| IBIAS | in | 5 uA into the pin | Bias current, drawn from AVDD, constant over temperature |
+| VREF | in | 1.2 V | Reference from a low-impedance source |
+| AVDD | supply | 1.62 V to 1.98 V | The only supply, also for the logic |
+| AVSS | supply | 0 V | Ground |
+| VOUT | out | 0.1 V to 1.1 V | Buffered output |
+| TEST_OUT | out | 0.05 V to 0.55 V | Ladder tap in test mode, open otherwise |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| VREF | | 1.2 | | V |
+| VREF source resistance | | | 2 | Ohm |
+| IBIAS | | 5 | | uA |
+| VOUT load resistance, to AVSS | 5 | | | kOhm |
+| VOUT load capacitance | | | 10 | pF |
+| TEST_OUT load in test mode | 10 MOhm in parallel with 20 pF | | | |
+| TCLK frequency | | 250 | | kHz |
+
+The macro is verified at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, resistors and
+capacitors low), sf_cold and fs_cold (1.62 V, -40 C). The kit's sf parameters
+give a fast nfet and a slow pfet, and fs the reverse.
+
+## Transfer function
+
+VOUT follows VREF x code / 1024, so 1 LSB is 1.171875 mV at VOUT, and the
+ladder tap carries half of VOUT. The specified span runs from code 86
+(0.1 V) to code 938 (1.1 V). Codes outside the span are accepted, but the
+buffer is not specified there. VREF sets the gain directly, so any error of the
+reference appears one to one at the output.
+
+![VOUT of the function bench at tt](figures/function_tt.png)
+
+The plot comes from the function bench at tt, which powers the macro up from
+zero and then steps through codes 86, 128, 511, 512 and 938, untrimmed and
+without mismatch. The ladder array is simulated as extracted from its layout,
+with the other blocks as schematics.
+
+## Electrical characteristics
+
+Each row below is a limit of the specification or of the project, with the
+least, typical and greatest figure over the runs listed in the last column.
+Typ is the figure at tt, or the median of the tt samples where the row has
+mismatch samples. The source says how the figure was made:
+
+| Source | Meaning |
+|---|---|
+| model | The numpy ladder model, with every leg, rung and switch resistance solved from operating points of the extracted ladder array in each mismatch sample |
+| extracted | Transistor simulation with the ladder array extracted from its layout (capacitance only) and the other blocks as schematics |
+| schematic | Transistor simulation of the schematics, with estimated wire loads |
+| logic | Icarus simulation of the sequencer, or the routed sequencer from the stock OpenROAD flow |
+
+A row that says "not run" has no figure in the run that made the table.
+
+<!-- electrical characteristics: generated by scripts/datasheet_table.py, begin -->
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source | Worst at | Runs |
+|---|---|---|---|---|---|---|---|---|
+| Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
+| Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
+| DNL, largest magnitude over all codes, model | ≤ 0.9 | not run | not run | not run | LSB |  |  | not run |
+| DNL stretch goal, model | ≤ 0.5, goal | not run | not run | not run | LSB |  |  | not run |
+| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | not run | not run | not run | LSB |  |  | not run |
+| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | not run | not run | not run | LSB |  |  | not run |
+| Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | 0.02271 | 0.02271 | 0.02271 | LSB | extracted | tt (0.02271) | tt |
+| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | not run | not run | not run | LSB |  |  | not run |
+| Offset at code 128 before trim, quoted | quoted | not run | not run | not run | LSB |  |  | not run |
+| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | not run | not run | not run | mV |  |  | not run |
+| Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 38.37 | 38.37 | 38.37 | LSB | schematic | tt temp=27 vdd=1.8 (38.37) | tt |
+| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
+| Settling stretch goal | ≤ 1, goal | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
+| AVDD and VREF current at code 512, load current excluded | ≤ 350 | 277.5 | 277.5 | 277.5 | uA | extracted | tt (277.5) | tt |
+| Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | not run | not run | not run | LSB |  |  | not run |
+| Replica-loop OTA open-loop DC gain | ≥ 70 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
+| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 85.84 | 85.84 | 85.84 | deg | extracted | tt (85.84) | tt |
+| Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 62.81 | 62.81 | 62.81 | deg | schematic | tt (62.81) | tt |
+| Self-checking sequencer bench, failed checks | ≤ 0 | not run | not run | not run |  |  |  | not run |
+| Reset test in Icarus, outputs unknown after reset | ≤ 0 | not run | not run | not run |  |  |  | not run |
+| Sequencer setup slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
+| Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
+| Sequencer routed by the stock flow, violations after routing | ≤ 0 | not run | not run | not run |  |  |  | not run |
+| Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
+| VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.9857 | 0.9857 | 0.9857 | V | extracted | tt (0.9857) | tt |
+| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.392 | 0.392 | 0.392 | us | extracted | tt (0.392) | tt |
+| VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | not run | not run | not run | mV |  |  | not run |
+| TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | not run | not run | not run | LSB |  |  | not run |
+| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | not run | not run | not run | ns |  |  | not run |
+| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | not run | not run | not run | ns |  |  | not run |
+| Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 80.88 | 80.88 | 80.88 | dB | schematic | tt (80.88) | tt |
+| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | not run | not run | not run | V |  |  | not run |
+| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | not run | not run | not run | V |  |  | not run |
+| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | not run | not run | not run | dB |  |  | not run |
+| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | not run | not run | not run | deg |  |  | not run |
+
+Generated by scripts/datasheet_table.py from `signoff sim signoff/dac10.toml BENCH --corner tt, one bench a run` at commit 610229c. Typ is the tt value, or the median of the tt samples.
+
+<!-- electrical characteristics: end -->
+
+## Linearity
+
+DNL and INL are shown on the model, because a transistor sweep of all 1024
+codes at every corner and mismatch sample takes far longer than a sign-off run.
+The linearity bench simulates the ladder with its drivers and the VS loop at a
+few codes in each mismatch sample, solves every leg, rung and switch resistance
+from the probed ladder nodes, adds the drawn wiring, and then solves all 1024
+codes. INL uses an endpoint fit over codes 86 to 938.
+
+![DNL and INL of the worst sample](figures/linearity_tt.png)
+
+The model agrees with the transistors on INL at 17 sampled codes within
+<!-- value model_agreement max -->not run<!-- end value -->
+(specification limit 0.2 LSB).
+
+## Offset and trim
+
+The buffer's untrimmed input offset is trimmed at the output by a 7-bit current
+DAC. It sources TRIM x Iu into the ladder tap and a fixed 32 x Iu into the
+buffer's inverting node, so the output moves by (TRIM - 64) x Iu x R. The step
+is a resistor times a bias current and drifts only with the resistor's
+temperature coefficient.
+
+| Parameter | Figure | Source |
+|---|---|---|
+| Trim span, code 0 to 127, at 27 C and 1.8 V | <!-- value trim_span typ -->38.37 LSB<!-- end value --> at tt | schematic |
+| Trim step at tt, fitted over codes 0 to 127 | 0.302 LSB | schematic |
+| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->not run<!-- end value --> | schematic |
+| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->not run<!-- end value --> | extracted |
+| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->not run<!-- end value --> | extracted |
+| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->not run<!-- end value --> | extracted |
+| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->not run<!-- end value --> | extracted |
+
+![Trim transfer at tt](figures/trim_tt.png)
+
+The trim bench holds the buffer and trim DAC at a tap of 0.075 V, fed through
+10 kOhm like the ladder's, and sweeps TRIM over nine codes at tt, 27 C and
+1.8 V (`signoff sim signoff/dac10.toml trim --corner tt`, schematics). The
+step in the table is fitted to that sweep by scripts/plot_trim.py.
+
+To trim a die, set CODE to 128 at 27 C and AVDD = 1.8 V, so that the ideal
+output is 0.150 V (VREF x 128 / 1024). Find TRIM by successive approximation
+from the MSB down, keeping each bit when VOUT stays at or below 0.150 V. Then
+try the next code up and keep whichever of the two lands closer to 0.150 V.
+Store the code and hold it at every temperature and supply. The offset rows
+above follow this procedure in each mismatch sample, with the trim chosen at
+27 C and 1.8 V for each process corner and then held at the corner's own
+supply and temperature.
+
+## Dynamic performance
+
+### Settling
+
+A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
+<!-- value settling typ -->0.3219 us<!-- end value --> at tt, and the falling
+step within <!-- value settling_falling typ -->0.392 us<!-- end value -->.
+
+![Settling of the full-scale steps at tt](figures/settling_tt.png)
+
+### Glitch at the major carry
+
+The largest glitch comes at the 511 to 512 carry, where every switch of the
+ladder changes state. VOUT spikes upward for about 0.1 us before it settles on
+the new code. The figures below come from the function bench at tt
+(`signoff sim signoff/dac10.toml function --corner tt`, extracted ladder array
+with schematic blocks), measured from its VOUT waveform by
+scripts/plot_glitch.py.
+
+| Parameter at tt | Figure |
+|---|---|
+| Peak excursion beyond the two code levels | +87.9 LSB (103 mV), 50 ns after the code change |
+| Glitch area outside the two code levels | 6.6 nV s |
+| Settled to 0.5 LSB of code 512 | 0.22 us after the code change |
+
+If your application is sensitive to this spike, filter VOUT or ignore it for
+0.3 us after a code change across the major carry.
+
+![Glitch at the 511 to 512 carry at tt](figures/carry_glitch_tt.png)
+
+### Power-up
+
+After AVDD, VREF and IBIAS come up, the replica loop has to charge the VS
+decoupling capacitor before the ground switches match the VREF switches. Wait
+for the time below after the supplies and IBIAS are up, before you rely on the
+output's linearity.
+
+| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp | Figure | Run |
+|---|---|---|
+| tt | 49.4 us | `signoff sim signoff/dac10.toml vs_loop --corner tt` |
+| ff_hot, the slowest corner | VS_FF_HOT | VS_FF_HOT_RUN |
+
+Both figures come from the vs_loop bench, which holds the replica loop, the
+eleven switch drivers and the extracted ladder array at code 512.
+
+## Noise
+
+The output noise is an estimate from an ngspice .noise analysis of the buffer
+and the ladder's resistors, since ngspice devices make no noise in a transient
+analysis. The figure holds for the band given beside it.
+
+| Parameter at tt | Figure | Source |
+|---|---|---|
+| Output noise, integrated, estimate | <!-- value output_noise typ -->not run<!-- end value --> | model, from .noise |
+| Band of integration | <!-- value output_noise_band typ -->not run<!-- end value --> | model |
+
+## Supply and reference current
+
+The supply bench holds code 512 at tt and averages both supply currents after
+the macro has settled (`signoff sim signoff/dac10.toml supply --corner tt`,
+extracted ladder array with schematic blocks).
+
+| Current at code 512, tt | Figure |
+|---|---|
+| AVDD, with the 120 uA that VOUT delivers into 5 kOhm | 280.0 uA |
+| AVDD, without the load current | 160.1 uA |
+| VREF | 117.4 uA |
+| AVDD and VREF, load current excluded | 277.5 uA |
+
+Most of the VREF current flows in the replica pair and its divider, about
+97 uA at every code. The ladder's own share changes with the code.
+LADDER_CURRENT_TEXT Size the reference for the largest figure, and keep its
+output impedance at 2 Ohm or below, the value with which the macro is
+verified.
+
+## Test mode
+
+In test mode the sequencer steps the ladder through its ten carries on TCLK,
+and the test mux connects the ladder tap to TEST_OUT. The tester reads each
+carry twice, at VOUT through the buffer and at TEST_OUT straight from the
+ladder, so it can tell a ladder error from a buffer error.
+
+### Sequence
+
+Carry k is the step from code c - 1 to code c, with c = 512 + 2^k for k = 0
+to 8 and c = 512 for the major carry k = 9. Every code lies inside the output
+span. The carries run in order of k, each code is held for two TCLK periods
+(8 us), and the whole sequence of 20 codes takes 160 us and then repeats from
+carry 0.
+
+| Carry k | Lower code | Upper code | Lower code held from | Upper code held from |
+|---|---|---|---|---|
+| 0 | 512 | 513 | t3 | t3 + 8 us |
+| 1 | 513 | 514 | t3 + 16 us | t3 + 24 us |
+| 2 | 515 | 516 | t3 + 32 us | t3 + 40 us |
+| 3 | 519 | 520 | t3 + 48 us | t3 + 56 us |
+| 4 | 527 | 528 | t3 + 64 us | t3 + 72 us |
+| 5 | 543 | 544 | t3 + 80 us | t3 + 88 us |
+| 6 | 575 | 576 | t3 + 96 us | t3 + 104 us |
+| 7 | 639 | 640 | t3 + 112 us | t3 + 120 us |
+| 8 | 767 | 768 | t3 + 128 us | t3 + 136 us |
+| 9 | 511 | 512 | t3 + 144 us | t3 + 152 us |
+
+Here t3 is the third rising TCLK edge after TEST_EN rises. The rise of TEST_EN
+passes two TCLK flip-flops before the sequencer starts, so TEST_EN may rise at
+any time. If it rises on a TCLK edge, that edge may or may not count as the
+first, and the sequence starts on the second or third edge after it. Until t3
+the ladder follows CODE, while TEST_OUT is already connected and the trim
+currents are already off. One TCLK period is 4 us.
+
+### Timing
+
+```
+TCLK        ____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾‾
+TCLK edge       1         2         3         4         5         6         7         8         9
+TEST_EN     _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ladder code  CODE                   X 512               X 513               X 513               X 514
+TEST_OUT    _X tap of CODE          X tap of 512        X tap of 513        X tap of 513        X tap of 514
+sample                                                 ^                   ^                   ^
+```
+
+Sample VOUT and TEST_OUT at the end of each code, 0.2 us before the rising
+TCLK edge that ends it. Each code has then had almost 8 us to settle, against
+a settling time of less than 2 us. Take the carry steps as
+
+    carry error at VOUT     = (VOUT(c) - VOUT(c - 1)) / (VREF / 1024) - 1
+    carry error at TEST_OUT = (TEST_OUT(c) - TEST_OUT(c - 1)) / (VREF / 2048) - 1
+
+in LSB of VOUT and LSB of the tap. Pull TEST_EN low to leave test mode. The
+sequencer resets at once, even with TCLK stopped, and the ladder returns to
+CODE.
+
+### Separating buffer offset from ladder error
+
+TEST_OUT carries the ladder tap, so a carry error measured at TEST_OUT belongs
+to the ladder alone. The trim currents are off in test mode, so
+
+    buffer input offset = VOUT / 2 - TEST_OUT
+
+at any code of the sequence, with no trim in it. The ladder's output
+resistance is 10 kOhm, and a tester load of 10 MOhm reads the tap 0.1 % low
+(about 0.5 LSB of the tap at code 512). Correct TEST_OUT by the factor
+(10 MOhm + 10 kOhm) / 10 MOhm, or load it more lightly. This load current flows
+through the test mux only, so it does not disturb VOUT / 2 - TEST_OUT.
+
+| Test-mode figure at tt | Figure | Source |
+|---|---|---|
+| Carry steps in test mode against a static sweep, VOUT and TEST_OUT | <!-- value test_mode typ -->not run<!-- end value --> | extracted |
+| VOUT / 2 - TEST_OUT against the buffer's own input offset | <!-- value test_mode_separation typ -->not run<!-- end value --> | extracted |
+| TEST_OUT against the ideal ladder tap, in LSB of the tap | <!-- value test_mode_tap typ -->not run<!-- end value --> | extracted |
+
+## Layout
+
+![Layout of the ladder array](figures/ladder_array_layout.png)
+
+The ladder array is drawn in Magic as one array of identical res_high_po units
+with a ring of dummy units. The MSB and MSB-1 legs are split into halves placed
+in common centroid about the array centre, and the switches sit in a row along
+one edge with the same orientation. Every ladder node, switch node, VREF, VS
+and TAP is labelled in the top cell. The wiring resistance of every leg and
+rung path is printed by `make layout` and is matched within 1 Ohm.
