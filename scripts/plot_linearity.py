@@ -93,8 +93,8 @@ def main(argv=None):
         dnl_axis.axhline(limit, color="red", linewidth=0.8)
     dnl_axis.set_ylabel("DNL (LSB)")
     dnl_axis.set_xlim(0, 1024)
-    dnl_axis.set_title(f"dac10 DNL and INL, model, worst of the samples: {path.parent.name}\n"
-                       f"ladder solved from the extracted array (run: {arguments.run})", fontsize=9)
+    dnl_axis.set_title(f"dac10 DNL and INL on the model, worst of {len(paths)} samples: {path.parent.name}\n"
+                       f"ladder solved from the extracted array\n(run: {arguments.run})", fontsize=8)
     inl_axis.plot(np.arange(INL_FIRST_CODE, INL_LAST_CODE + 1), inl_values, linewidth=0.8)
     for limit in (-1.5, 1.5):
         inl_axis.axhline(limit, color="red", linewidth=0.8)

@@ -98,6 +98,13 @@ def test_extracted_cell_marks_its_benches(tmp_path):
     assert buffer.source == "schematic"
 
 
+def test_sigma_taken_by_signoff():
+    print("buffer offset sigma as signoff writes it, one figure a corner")
+    summary = summary_of("buffer_offset_sigma", "sigma.csv")
+    assert (summary.typical, summary.greatest) == (1.19, 1.41)
+    assert summary.worst_where == "ss_cold, sigma of 30 samples"
+
+
 def test_later_file_replaces_a_value():
     print("merging two values files")
     summary = summary_of("settling", "corners.csv", "later.csv")
@@ -148,3 +155,8 @@ def test_missing_markers_fail(tmp_path):
     status = main([str(CASES / "corners.csv"), "--config", CONFIG, "--root", str(ROOT),
                    "--datasheet", str(sheet), "--command", "x", "--commit", "y"])
     assert status == 1
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(TableError):
+        read_rows(["tests/cases/datasheet/absent.toml"], ROOT)

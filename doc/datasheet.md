@@ -5,9 +5,9 @@ R-2R ladder of res_high_po resistors switches each of its ten legs between VREF
 and ground, a shunt resistor halves the ladder's output, and a two-stage Miller
 buffer with a gain of 2 drives VOUT from 0.1 V to 1.1 V into 10 pF in parallel
 with 5 kOhm. The ladder is never trimmed. Its linearity rests on split switch
-drive: the ground switch of every leg takes its gate drive from a separate rail
-VS, which a replica loop sets so that the ground switch and the VREF switch of
-a leg have the same on-resistance. A 7-bit word trims the buffer's offset, and
+drive, in which the ground switch of every leg takes its gate drive from a
+separate rail VS. A replica loop sets VS so that the ground switch and the VREF
+switch of a leg have the same on-resistance. A 7-bit word trims the buffer's offset, and
 a test mode steps the ladder through its ten carries and brings the ladder tap
 to a pin, so that a production tester can measure every carry on every die.
 
@@ -51,19 +51,26 @@ to a pin, so that a production tester can measure every carry on every die.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | AVDD | 1.62 | 1.8 | 1.98 | V |
-| Junction temperature | -40 | 27 | 85 | C |
+| Temperature | -40 | 27 | 85 | C |
 | VREF | | 1.2 | | V |
 | VREF source resistance | | | 2 | Ohm |
 | IBIAS | | 5 | | uA |
 | VOUT load resistance, to AVSS | 5 | | | kOhm |
 | VOUT load capacitance | | | 10 | pF |
-| TEST_OUT load in test mode | 10 MOhm in parallel with 20 pF | | | |
+| TEST_OUT load resistance in test mode | 10 | | | MOhm |
+| TEST_OUT load capacitance in test mode | | | 20 | pF |
 | TCLK frequency | | 250 | | kHz |
 
-The macro is verified at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, resistors and
-capacitors low), sf_cold and fs_cold (1.62 V, -40 C). The kit's sf parameters
-give a fast nfet and a slow pfet, and fs the reverse.
+The macro is verified at the five corners below. The kit's sf parameters give
+a fast nfet and a slow pfet, and fs the reverse.
+
+| Corner | Process | AVDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| sf_cold | sf | 1.62 V | -40 C | typical |
+| fs_cold | fs | 1.62 V | -40 C | typical |
 
 ## Transfer function
 
@@ -85,7 +92,7 @@ with the other blocks as schematics.
 Each row below is a limit of the specification or of the project, with the
 least, typical and greatest figure over the runs listed in the last column.
 Typ is the figure at tt, or the median of the tt samples where the row has
-mismatch samples. The source says how the figure was made:
+mismatch samples. The source column says how each figure was made.
 
 | Source | Meaning |
 |---|---|
@@ -232,7 +239,10 @@ output's linearity.
 | ff_hot, the slowest corner | VS_FF_HOT | VS_FF_HOT_RUN |
 
 Both figures come from the vs_loop bench, which holds the replica loop, the
-eleven switch drivers and the extracted ladder array at code 512.
+eleven switch drivers and the extracted ladder array at code 512. Note that
+VOUT is not held low during power-up. In the function bench's plot it rises to
+about 0.3 V during the 10 us supply ramp at tt before it follows the code, so
+keep any load that must not see this disconnected until AVDD is up.
 
 ## Noise
 
@@ -258,11 +268,14 @@ extracted ladder array with schematic blocks).
 | VREF | 117.4 uA |
 | AVDD and VREF, load current excluded | 277.5 uA |
 
-Most of the VREF current flows in the replica pair and its divider, about
-97 uA at every code. The ladder's own share changes with the code.
-LADDER_CURRENT_TEXT Size the reference for the largest figure, and keep its
-output impedance at 2 Ohm or below, the value with which the macro is
-verified.
+The VREF current has two parts. The replica pair and its divider draw a
+steady share, about 95 uA at tt (the supply bench's 117.4 uA less the
+ladder's 22.5 uA at code 512). The ladder's own share changes with the code.
+On the model, in the worst linearity sample at tt, it is 22.5 uA at code 512
+and largest at code 853, with 89.1 uA (scripts/plot_linearity.py on
+`signoff sim signoff/dac10.toml linearity --corner tt`). The reference must
+therefore supply up to about 185 uA at tt. Keep its output impedance at 2 Ohm
+or below, the value with which the macro is verified.
 
 ## Test mode
 
