@@ -158,6 +158,13 @@ codes. INL uses an endpoint fit over codes 86 to 938.
 
 ![DNL and INL of the worst sample](figures/linearity_tt.png)
 
+The largest DNL over the samples and corners of the run behind the
+electrical characteristics is <!-- value dnl worst -->not run<!-- end value -->,
+and the largest INL is <!-- value inl worst -->not run<!-- end value -->.
+The plot shows the worst sample of `signoff sim signoff/dac10.toml linearity
+--corner tt`, drawn by scripts/plot_linearity.py. In this sample the 511 to
+512 carry sets both the DNL and the INL.
+
 The model agrees with the transistors on INL at 17 sampled codes within
 <!-- value model_agreement max -->not run<!-- end value -->
 (specification limit 0.2 LSB).
@@ -180,6 +187,9 @@ temperature coefficient.
 | Offset at code 128 after trim, least | <!-- value offset_trimmed min -->not run<!-- end value --> | extracted |
 | Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->not run<!-- end value --> | extracted |
 
+The trim span and the offsets come from the run behind the electrical
+characteristics, over all of its corners and mismatch samples.
+
 ![Trim transfer at tt](figures/trim_tt.png)
 
 The trim bench holds the buffer and trim DAC at a tap of 0.075 V, fed through
@@ -201,8 +211,12 @@ supply and temperature.
 ### Settling
 
 A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
-<!-- value settling typ -->0.3219 us<!-- end value --> at tt, and the falling
-step within <!-- value settling_falling typ -->0.392 us<!-- end value -->.
+<!-- value settling typ -->0.3219 us<!-- end value --> at tt, and within
+<!-- value settling worst -->not run<!-- end value --> at the worst of the runs
+behind the electrical characteristics. The falling step settles within
+<!-- value settling_falling typ -->0.392 us<!-- end value --> at tt. The plot
+comes from `signoff sim signoff/dac10.toml settling --corner tt`, drawn by
+scripts/plot_settling.py.
 
 ![Settling of the full-scale steps at tt](figures/settling_tt.png)
 
