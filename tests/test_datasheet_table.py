@@ -119,7 +119,8 @@ def test_missing_row_is_not_run(tmp_path):
     shutil.copy(CASES / "datasheet.md", sheet)
     status = main([str(CASES / "corners.csv"), str(CASES / "samples.csv"), "--config", CONFIG,
                    "--root", str(ROOT), "--datasheet", str(sheet),
-                   "--command", "signoff sim signoff/dac10.toml settling --corner tt", "--commit", "0123abc"])
+                   "--command", "signoff sim signoff/dac10.toml settling --corner tt", "--commit", "0123abc",
+                   "--note", "These figures are a first cut at tt."])
     assert status == 0
     text = sheet.read_text()
     line = next(line for line in text.splitlines() if line.startswith("| Model against transistors"))
@@ -130,6 +131,7 @@ def test_missing_row_is_not_run(tmp_path):
     assert f"<!-- value model_agreement max -->{NOT_RUN}<!-- end value -->" in text
     assert f"<!-- value output_noise typ -->{NOT_RUN}<!-- end value -->" in text
     assert "at commit 0123abc" in text and "old table" not in text
+    assert "median of the tt samples. These figures are a first cut at tt." in text
     assert text.count(TABLE_BEGIN) == 1 and text.endswith("Text after the table.\n")
 
 

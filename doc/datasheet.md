@@ -109,41 +109,41 @@ A row that says "not run" has no figure in the run that made the table.
 |---|---|---|---|---|---|---|---|---|
 | Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
 | Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
-| DNL, largest magnitude over all codes, model | ≤ 0.9 | not run | not run | not run | LSB |  |  | not run |
-| DNL stretch goal, model | ≤ 0.5, goal | not run | not run | not run | LSB |  |  | not run |
-| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | not run | not run | not run | LSB |  |  | not run |
+| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.03295 | 0.1949 | 0.5499 | LSB | model | tt sample 16 (0.5499) | tt (20 samples) |
+| DNL stretch goal, model | ≤ 0.5, goal | 0.03295 | 0.1949 | 0.5499 | LSB | model | tt sample 16 (0.5499) | tt (20 samples) |
+| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.04979 | 0.1402 | 0.3155 | LSB | model | tt sample 16 (0.3155) | tt (20 samples) |
 | Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | not run | not run | not run | LSB |  |  | not run |
 | Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | 0.02271 | 0.02271 | 0.02271 | LSB | extracted | tt (0.02271) | tt |
-| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | not run | not run | not run | LSB |  |  | not run |
-| Offset at code 128 before trim, quoted | quoted | not run | not run | not run | LSB |  |  | not run |
-| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | not run | not run | not run | mV |  |  | not run |
+| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.1317 | 0.02291 | 0.1218 | LSB | extracted | tt sample 10 (−0.1317) | tt (10 samples) |
+| Offset at code 128 before trim, quoted | quoted | −2.44 | −0.1222 | 4.609 | LSB | extracted | tt sample 2 (4.609) | tt (10 samples) |
+| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.187 | 1.187 | 1.187 | mV | schematic | tt, sigma of 30 samples (1.187) | tt, sigma of 30 samples |
 | Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 38.37 | 38.37 | 38.37 | LSB | schematic | tt temp=27 vdd=1.8 (38.37) | tt |
 | Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
 | Settling stretch goal | ≤ 1, goal | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
 | AVDD and VREF current at code 512, load current excluded | ≤ 350 | 277.5 | 277.5 | 277.5 | uA | extracted | tt (277.5) | tt |
-| Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | not run | not run | not run | LSB |  |  | not run |
+| Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | 0.001365 | 0.001365 | 0.001365 | LSB | extracted | tt (0.001365) | tt |
 | Replica-loop OTA open-loop DC gain | ≥ 70 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
 | Replica loop phase margin with its decoupling capacitor | ≥ 45 | 85.84 | 85.84 | 85.84 | deg | extracted | tt (85.84) | tt |
 | Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 62.81 | 62.81 | 62.81 | deg | schematic | tt (62.81) | tt |
-| Self-checking sequencer bench, failed checks | ≤ 0 | not run | not run | not run |  |  |  | not run |
-| Reset test in Icarus, outputs unknown after reset | ≤ 0 | not run | not run | not run |  |  |  | not run |
+| Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
+| Reset test in Icarus, outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Sequencer setup slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
 | Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
 | Sequencer routed by the stock flow, violations after routing | ≤ 0 | not run | not run | not run |  |  |  | not run |
 | Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
 | VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.9857 | 0.9857 | 0.9857 | V | extracted | tt (0.9857) | tt |
 | Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.392 | 0.392 | 0.392 | us | extracted | tt (0.392) | tt |
-| VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | not run | not run | not run | mV |  |  | not run |
-| TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | not run | not run | not run | LSB |  |  | not run |
-| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | not run | not run | not run | ns |  |  | not run |
-| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | not run | not run | not run | ns |  |  | not run |
+| VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | 0.0242 | 0.0242 | 0.0242 | mV | extracted | tt (0.0242) | tt |
+| TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | 0.311 | 0.311 | 0.311 | LSB | extracted | tt (0.311) | tt |
+| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 2.278 | 2.278 | 2.278 | ns | extracted | tt (2.278) | tt |
+| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.484 | 2.484 | 2.484 | ns | extracted | tt (2.484) | tt |
 | Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 80.88 | 80.88 | 80.88 | dB | schematic | tt (80.88) | tt |
-| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | not run | not run | not run | V |  |  | not run |
-| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | not run | not run | not run | V |  |  | not run |
-| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | not run | not run | not run | dB |  |  | not run |
-| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | not run | not run | not run | deg |  |  | not run |
+| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.951 | 0.9761 | 1.022 | V | extracted | tt sample 16 (0.951) | tt (20 samples) |
+| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.7784 | 0.8239 | 0.849 | V | extracted | tt sample 6 (0.7784) | tt (20 samples) |
+| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 53.24 | 56.19 | 58.13 | dB | extracted | tt sample 6 (53.24) | tt (20 samples) |
+| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 84.35 | 85.53 | 86.87 | deg | extracted | tt sample 16 (84.35) | tt (20 samples) |
 
-Generated by scripts/datasheet_table.py from `signoff sim signoff/dac10.toml BENCH --corner tt, one bench a run` at commit 610229c. Typ is the tt value, or the median of the tt samples.
+Generated by scripts/datasheet_table.py from `signoff sim signoff/dac10.toml BENCH --corner tt -j 2, for each bench but flow` at commit ea8e9af. Typ is the tt value, or the median of the tt samples. This is a first cut from single benches at tt only. The whole sign-off run fills in the other corners.
 
 <!-- electrical characteristics: end -->
 
@@ -159,8 +159,8 @@ codes. INL uses an endpoint fit over codes 86 to 938.
 ![DNL and INL of the worst sample](figures/linearity_tt.png)
 
 The largest DNL over the samples and corners of the run behind the
-electrical characteristics is <!-- value dnl worst -->not run<!-- end value -->,
-and the largest INL is <!-- value inl worst -->not run<!-- end value -->.
+electrical characteristics is <!-- value dnl worst -->0.5499 LSB (tt sample 16)<!-- end value -->,
+and the largest INL is <!-- value inl worst -->0.3155 LSB (tt sample 16)<!-- end value -->.
 The plot shows the worst sample of `signoff sim signoff/dac10.toml linearity
 --corner tt`, drawn by scripts/plot_linearity.py. In this sample the 511 to
 512 carry sets both the DNL and the INL.
@@ -181,11 +181,11 @@ temperature coefficient.
 |---|---|---|
 | Trim span, code 0 to 127, at 27 C and 1.8 V | <!-- value trim_span typ -->38.37 LSB<!-- end value --> at tt | schematic |
 | Trim step at tt, fitted over codes 0 to 127 | 0.302 LSB | schematic |
-| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->not run<!-- end value --> | schematic |
-| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->not run<!-- end value --> | extracted |
-| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->not run<!-- end value --> | extracted |
-| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->not run<!-- end value --> | extracted |
-| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->not run<!-- end value --> | extracted |
+| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.187 mV<!-- end value --> | schematic |
+| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−2.44 LSB<!-- end value --> | extracted |
+| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->4.609 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.1317 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.1218 LSB<!-- end value --> | extracted |
 
 The trim span and the offsets come from the run behind the electrical
 characteristics, over all of its corners and mismatch samples.
@@ -212,7 +212,7 @@ supply and temperature.
 
 A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
 <!-- value settling typ -->0.3219 us<!-- end value --> at tt, and within
-<!-- value settling worst -->not run<!-- end value --> at the worst of the runs
+<!-- value settling worst -->0.3219 us (tt)<!-- end value --> at the worst of the runs
 behind the electrical characteristics. The falling step settles within
 <!-- value settling_falling typ -->0.392 us<!-- end value --> at tt. The plot
 comes from `signoff sim signoff/dac10.toml settling --corner tt`, drawn by
@@ -250,19 +250,21 @@ output's linearity.
 | VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp | Figure | Run |
 |---|---|---|
 | tt | 49.4 us | `signoff sim signoff/dac10.toml vs_loop --corner tt` |
-| ff_hot, the slowest corner | VS_FF_HOT | VS_FF_HOT_RUN |
+| ff_hot | 96.3 us | `signoff sim signoff/dac10.toml vs_loop --corner ff_hot` |
 
 Both figures come from the vs_loop bench, which holds the replica loop, the
-eleven switch drivers and the extracted ladder array at code 512. Note that
+eleven switch drivers and the extracted ladder array at code 512. The
+ss_cold, sf_cold and fs_cold corners have not been run for this figure yet.
+Note that
 VOUT is not held low during power-up. In the function bench's plot it rises to
 about 0.3 V during the 10 us supply ramp at tt before it follows the code, so
 keep any load that must not see this disconnected until AVDD is up.
 
 ## Noise
 
-The output noise is an estimate from an ngspice .noise analysis of the buffer
-and the ladder's resistors, since ngspice devices make no noise in a transient
-analysis. The figure holds for the band given beside it.
+The output noise is an estimate from an ngspice .noise analysis, since
+ngspice devices make no noise in a transient analysis. The figure holds for
+the band given beside it.
 
 | Parameter at tt | Figure | Source |
 |---|---|---|
@@ -363,9 +365,9 @@ through the test mux only, so it does not disturb VOUT / 2 - TEST_OUT.
 
 | Test-mode figure at tt | Figure | Source |
 |---|---|---|
-| Carry steps in test mode against a static sweep, VOUT and TEST_OUT | <!-- value test_mode typ -->not run<!-- end value --> | extracted |
-| VOUT / 2 - TEST_OUT against the buffer's own input offset | <!-- value test_mode_separation typ -->not run<!-- end value --> | extracted |
-| TEST_OUT against the ideal ladder tap, in LSB of the tap | <!-- value test_mode_tap typ -->not run<!-- end value --> | extracted |
+| Carry steps in test mode against a static sweep, VOUT and TEST_OUT | <!-- value test_mode typ -->0.001365 LSB<!-- end value --> | extracted |
+| VOUT / 2 - TEST_OUT against the buffer's own input offset | <!-- value test_mode_separation typ -->0.0242 mV<!-- end value --> | extracted |
+| TEST_OUT against the ideal ladder tap, in LSB of the tap | <!-- value test_mode_tap typ -->0.311 LSB<!-- end value --> | extracted |
 
 ## Layout
 
