@@ -54,7 +54,7 @@ class Summary:
 
 
 def read_values(paths):
-    """Merge values.csv files; a later file's value replaces an earlier one at the same row and place."""
+    """Merge values.csv files, a later file's value replacing an earlier one at the same row and place."""
     merged = {}
     for path in map(pathlib.Path, paths):
         if not path.is_file():
@@ -178,6 +178,9 @@ def summarize(row, values, bench=None, root="."):
     """Least, typical, greatest and the place of the worst value of one row."""
     if not values:
         return None
+    units = {value.unit for value in values} - {row.get("unit", "")}
+    if units:
+        raise TableError(f"row {row['name']} is in {row.get('unit', 'no unit')!r}, its values in {sorted(units)}")
     statistic = row.get("statistic")
     if statistic and all(value.statistic for value in values):
         # signoff has already taken the statistic over each corner's samples

@@ -162,3 +162,8 @@ def test_missing_markers_fail(tmp_path):
 def test_missing_configuration_fails():
     with pytest.raises(TableError):
         read_rows(["tests/cases/datasheet/absent.toml"], ROOT)
+
+
+def test_value_in_another_unit_fails():
+    with pytest.raises(TableError):
+        summary_of("settling", "wrong_unit.csv")

@@ -358,10 +358,13 @@ to the ladder alone. The trim currents are off in test mode, so
     buffer input offset = VOUT / 2 - TEST_OUT
 
 at any code of the sequence, with no trim in it. The ladder's output
-resistance is 10 kOhm, and a tester load of 10 MOhm reads the tap 0.1 % low
-(about 0.5 LSB of the tap at code 512). Correct TEST_OUT by the factor
-(10 MOhm + 10 kOhm) / 10 MOhm, or load it more lightly. This load current flows
-through the test mux only, so it does not disturb VOUT / 2 - TEST_OUT.
+resistance is 10 kOhm, so a tester load of 10 MOhm pulls the tap, and with it
+VOUT, 0.1 % low (about 0.5 LSB of the tap at code 512). This does not matter
+for the carry steps. To compare TEST_OUT with the ideal tap, scale the ideal
+tap by 10 MOhm / (10 MOhm + 10 kOhm), or load TEST_OUT more lightly. The load
+current also drops a little voltage across the test mux, which enters
+VOUT / 2 - TEST_OUT. The table gives both errors at tt under the 10 MOhm and
+20 pF load.
 
 | Test-mode figure at tt | Figure | Source |
 |---|---|---|
