@@ -91,6 +91,9 @@ The function bench at typical gives the plot below.
 
 ![VOUT of the function bench at tt](doc/figures/function_tt.png)
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating
+conditions, electrical characteristics and the production test procedure.
+
 ![Layout of the ladder array](doc/figures/ladder_array_layout.png)
 
 ## Getting started
@@ -114,6 +117,15 @@ Run the typical function bench and plot VOUT against code into
 `doc/figures/function_tt.png`:
 
     make sim-function
+
+Run the typical benches behind the datasheet's figures and redraw them into
+`doc/figures/`:
+
+    make figures
+
+Fill the datasheet's electrical characteristics from a sign-off run's values:
+
+    python3 scripts/datasheet_table.py build/signoff/dac10/spec/values.csv build/signoff/ladder_array/spec/values.csv --config signoff/dac10.toml --config signoff/ladder_array.toml --command "make signoff" --commit $(git rev-parse --short HEAD)
 
 Draw the ladder array and print its wiring table (the GDS goes to
 `build/layout/ladder_array.gds`):
@@ -150,5 +162,5 @@ temperature and process ranges, outside CI. The tables go to
 | flow/ | Stock OpenROAD flow settings for the sequencer |
 | signoff/ | Sign-off configurations, locked limits, open items |
 | crossings/ | Configuration of the crossing runs, outside sign-off |
-| doc/ | Design review, design notes, figures |
+| doc/ | Datasheet, design review, design notes, figures, long-sweep tables |
 | tests/ | pytest tests and planted faults |

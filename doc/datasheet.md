@@ -263,13 +263,16 @@ keep any load that must not see this disconnected until AVDD is up.
 ## Noise
 
 The output noise is an estimate from an ngspice .noise analysis, since
-ngspice devices make no noise in a transient analysis. The figure holds for
-the band given beside it.
+ngspice devices make no noise in a transient analysis. The linearity bench
+runs it in every sample on the schematic buffer and trim DAC at trim code 64
+and at the output level of code 512. The ladder drives the buffer through its
+own Thevenin resistance at TAP (about 10 kOhm), and VOUT drives 10 pF in
+parallel with 5 kOhm. The noise is integrated from 1 Hz to 100 MHz. Most of it
+lies between 300 kHz and 30 MHz, so a filter after VOUT lowers it.
 
-| Parameter at tt | Figure | Source |
-|---|---|---|
-| Output noise, integrated, estimate | <!-- value output_noise typ -->not run<!-- end value --> | model, from .noise |
-| Band of integration | <!-- value output_noise_band typ -->not run<!-- end value --> | model |
+| Output noise, 1 Hz to 100 MHz, estimate | Minimum | Typical | Maximum | Source |
+|---|---|---|---|---|
+| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->not run<!-- end value --> | <!-- value output_noise typ -->not run<!-- end value --> | <!-- value output_noise max -->not run<!-- end value --> | model, from .noise |
 
 ## Supply and reference current
 
