@@ -25,12 +25,12 @@ from linearity import (  # noqa: E402
     simulate,
     solve_resistances,
 )
-from model.ladder import BITS, INL_FIRST_CODE, INL_LAST_CODE, inl, solve, with_wiring  # noqa: E402
+from model.ladder import BITS, INL_FIRST_CODE, INL_LAST_CODE, dnl, inl, solve, with_wiring  # noqa: E402
 
 # Both ends of the output span, both sides of the three upper carries, and steps between
 SAMPLED_CODES = (86, 128, 192, 255, 256, 320, 384, 448, 511, 512, 576, 640, 704, 767, 768, 852, 938)
 
-# Every code in the output span, for the long sweep
+# Every code in the output span
 SPAN_CODES = tuple(range(INL_FIRST_CODE, INL_LAST_CODE + 1))
 
 SOURCE_RESISTANCE = 2.0
@@ -54,8 +54,8 @@ def deck_text(header, netlist, core, vdd, vref, codes):
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
-        "* The ladder solve of the model runs at these tolerances too, so both sides resolve 1e-3 LSB.",
-        ".options reltol=1e-6 vntol=1e-9 abstol=1e-14",
+        "* The ladder run of the model uses these tolerances too. KLU halves the time of each operating point.",
+        ".options klu reltol=1e-6 vntol=1e-9 abstol=1e-14",
         "",
         "* supplies and reference",
         f"VAVDD avdd 0 {vdd}",
@@ -284,16 +284,15 @@ def model_ladder(directory):
 
 
 def report(core, ladder, wiring=None):
-    codes = np.array(sorted(core))
+    every = np.array(sorted(core))
+    codes = every[(every >= INL_FIRST_CODE) & (every <= INL_LAST_CODE)]
     vout = np.array([core[code]["vout"] for code in codes])
     tap = np.array([core[code]["tap"] for code in codes])
 
     # model on every code, then the sampled ones
     model_tap = solve(with_wiring(ladder, wiring)).tap
-    model_inl = inl(model_tap)[codes - INL_FIRST_CODE]
-    if codes.min() < INL_FIRST_CODE or codes.max() > INL_LAST_CODE:
-        raise BenchError(f"sampled codes leave the span {INL_FIRST_CODE} to {INL_LAST_CODE}")
     model_sampled = model_tap[codes]
+    model_inl = inl(model_tap)[codes - INL_FIRST_CODE]
 
     # transistors against the model
     transistor_inl = endpoint_inl(codes, vout)
@@ -306,7 +305,7 @@ def report(core, ladder, wiring=None):
     model_worst, model_code = worst_at(codes, model_inl)
     gain = (vout[-1] - vout[0]) / (tap[-1] - tap[0])
 
-    print(f"{len(codes)} codes from {codes[0]} to {codes[-1]}")
+    print(f"{len(codes)} codes from {codes[0]} to {codes[-1]} in the output span")
     print(f"worst INL on transistors {transistor_worst:+.4f} LSB at code {transistor_code}, "
           f"on the model {model_worst:+.4f} LSB at code {model_code}")
     print(f"largest difference {error:+.4f} LSB at code {error_code}")
@@ -321,29 +320,37 @@ def report(core, ladder, wiring=None):
     print(f"endpoint_lsb_uv = {1e6 * (vout[-1] - vout[0]) / (INL_LAST_CODE - INL_FIRST_CODE):.3f}")
     print(f"vs_v = {core[codes[len(codes) // 2]]['vs']:.5f}")
 
-    # every code of the span, on the long sweep
+    # every code of the span at VOUT, on the long sweep
     if np.array_equal(codes, SPAN_CODES):
         transistor_dnl, dnl_codes = span_dnl(codes, vout)
         model_dnl, _ = span_dnl(codes, model_sampled)
-        dnl_error, dnl_error_code = worst_at(dnl_codes, transistor_dnl - model_dnl)
-        value, code = worst_at(dnl_codes, transistor_dnl)
-        print(f"transistor_dnl_lsb = {abs(value):.5f}")
-        print(f"transistor_dnl_code = {code}")
-        value, code = worst_at(dnl_codes, model_dnl)
-        print(f"model_dnl_lsb = {abs(value):.5f}")
-        print(f"model_dnl_code = {code}")
-        print(f"dnl_error_lsb = {abs(dnl_error):.5f}")
-        print(f"dnl_error_code = {dnl_error_code}")
+        print_dnl("vout", dnl_codes, transistor_dnl, model_dnl)
+
+    # every code at TAP, against the DNL of the linearity rows
+    if np.array_equal(every, np.arange(1 << BITS)):
+        tap_every = np.array([core[code]["tap"] for code in every])
+        print_dnl("tap", every[1:], dnl(tap_every), dnl(model_tap))
     return error
 
 
+def print_dnl(node, codes, transistor, model):
+    """Worst DNL of each side and of their difference."""
+    for side, values in (("transistor", transistor), ("model", model), ("error", transistor - model)):
+        value, code = worst_at(codes, values)
+        print(f"{node}_dnl_{side}_lsb = {abs(value):.5f}")
+        print(f"{node}_dnl_{side}_code = {code}")
+
+
 def write_table(path, core, ladder, wiring=None):
-    """Per-code VOUT, TAP and both INLs, as CSV."""
+    """Per-code VOUT and TAP of both sides, with the endpoint-fit INL of the output span, as CSV."""
     codes = np.array(sorted(core))
+    span = (codes >= INL_FIRST_CODE) & (codes <= INL_LAST_CODE)
     vout = np.array([core[code]["vout"] for code in codes])
     model_tap = solve(with_wiring(ladder, wiring)).tap[codes]
-    transistor_inl = endpoint_inl(codes, vout)
-    model_inl = endpoint_inl(codes, model_tap)
+    transistor_inl = np.full(len(codes), np.nan)
+    model_inl = np.full(len(codes), np.nan)
+    transistor_inl[span] = endpoint_inl(codes[span], vout[span])
+    model_inl[span] = endpoint_inl(codes[span], model_tap[span])
     lines = ["code,vout_v,tap_v,model_tap_v,transistor_inl_lsb,model_inl_lsb"]
     for index, code in enumerate(codes):
         lines.append(
@@ -363,13 +370,12 @@ def main(argv=None):
     parser.add_argument("--wiring", help="CSV of path,ohms added to the model, as the linearity bench does")
     parser.add_argument("--core", help="compare a core probe file already written, with --parameters")
     parser.add_argument("--parameters", help="linearity probe file to solve the model from, with --core")
-    parser.add_argument("--table", help="write every compared code to this CSV")
     args = parser.parse_args(argv)
     try:
         directory = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         directory.mkdir(parents=True, exist_ok=True)
         wiring = read_wiring(args.wiring) if args.wiring else None
-        codes = SPAN_CODES if os.environ.get("SIGNOFF_SWEEP", "0") not in ("", "0") else SAMPLED_CODES
+        codes = tuple(range(1 << BITS)) if os.environ.get("SIGNOFF_SWEEP", "0") not in ("", "0") else SAMPLED_CODES
         start = cpu_seconds()
 
         # model side
@@ -393,8 +399,7 @@ def main(argv=None):
                 raise BenchError(f"the core run holds codes {sorted(core)[:5]}..., not the {len(codes)} asked")
             print(f"core simulated after {cpu_seconds() - start:.1f} CPU-seconds")
         report(core, ladder, wiring)
-        if args.table:
-            write_table(args.table, core, ladder, wiring)
+        write_table(directory / "codes.csv", core, ladder, wiring)
         print(f"cpu_seconds = {cpu_seconds() - start:.1f}")
     except (BenchError, KeyError, OSError) as error:
         print(f"agreement bench failed: {error}", file=sys.stderr)
