@@ -238,3 +238,51 @@ def test_core_without_ladder_run_fails_the_bench(tmp_path, monkeypatch, capsys):
     status, _, error = run_bench(tmp_path, monkeypatch, capsys, "--core", str(CASES / "tt_sample_2_core.txt"))
     assert status == 1
     assert "go together" in error
+
+
+# Sweep tables
+
+table_spec = importlib.util.spec_from_file_location("sweep_table", ROOT / "scripts" / "sweep_table.py")
+sweep_table = importlib.util.module_from_spec(table_spec)
+table_spec.loader.exec_module(sweep_table)
+
+
+def test_distribution_of_known_values():
+    print("percentiles of five magnitudes")
+    stats = sweep_table.distribution([0.1, -0.5, 0.3, 0.2, -0.4])
+    assert stats["worst"] == pytest.approx(0.5)
+    assert stats["median"] == pytest.approx(0.3)
+    assert stats["p90"] == pytest.approx(0.46)
+
+
+def test_worst_sample_in_both_orders():
+    print("worst of +0.3 and -0.6, then of +0.6 and -0.3")
+    assert sweep_table.worst_sample({"tt sample 1": 0.3, "tt sample 2": -0.6}) == ("tt sample 2", -0.6)
+    assert sweep_table.worst_sample({"tt sample 1": 0.6, "tt sample 2": -0.3}) == ("tt sample 1", 0.6)
+
+
+def test_linearity_table_counts(tmp_path):
+    print("table of four recorded samples, asked for five")
+    run = CASES / "sweep_linearity"
+    lines = sweep_table.linearity_table(run, "make sweep-dnl", 1, 5)
+    text = "\n".join(lines)
+    assert "| DNL (LSB) | 0.9300 |" in text
+    assert "| 2 | 1 | 0.9 |" in text
+    assert "| ff_hot sample 3 | -0.9300 | 512 |" in text
+    assert "exited with status 1" in text
+    assert "1 samples gave no figure" in text
+
+
+def test_garbled_values_fail():
+    print("a values file with an unreadable number")
+    with pytest.raises(sweep_table.TableError, match="unreadable value"):
+        sweep_table.read_values(CASES / "sweep_garbled", "dnl")
+
+
+def test_missing_values_fail(tmp_path):
+    print("a run folder without values")
+    with pytest.raises(sweep_table.TableError, match="missing"):
+        sweep_table.read_values(tmp_path, "dnl")
+    status = sweep_table.main(["linearity", str(tmp_path), str(tmp_path / "table.md"), "--command", "make sweep-dnl"])
+    assert status == 1
+    assert not (tmp_path / "table.md").exists()
