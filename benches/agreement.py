@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +38,9 @@ LOAD_RESISTANCE = "5k"
 TRIM_CODE = 64
 TRIM_BITS = 7
 PROBES = ("vout", "tap", "vs")
+
+# Model against its own ladder run, in LSB of the tap, as the linearity bench holds it
+TAP_MISS_LIMIT_LSB = 0.005
 
 PROBE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 CODE_LINE = re.compile(r"^code (\d+)$")
@@ -274,10 +276,21 @@ def model_ladder(directory):
     table = read_probes(probes)
     if sorted(table) != sorted(CODES):
         raise BenchError(f"{probes} holds codes {sorted(table)}, not {sorted(CODES)}")
+    return ladder_from_table(table)
+
+
+def ladder_from_table(table):
+    """Model ladder solved from a ladder run, which must give back the run's own TAP."""
     resistance, figures = solve_resistances(table)
-    vref, source_resistance = fit_source(table)
-    print(f"solved {len(resistance)} resistances, network residual {figures['network_residual_ppm']:.3g} ppm")
-    return ladder_from(resistance, vref, source_resistance)
+    ladder = ladder_from(resistance, *fit_source(table))
+    codes = sorted(table)
+    probed = np.array([table[code]["tap"] for code in codes])
+    miss = float(np.max(np.abs(solve(ladder, codes).tap - probed)) / (ladder.vref / 2048))
+    print(f"solved {len(resistance)} resistances, network residual {figures['network_residual_ppm']:.3g} ppm, "
+          f"model against the ladder run's TAP {miss:.2g} LSB")
+    if miss > TAP_MISS_LIMIT_LSB:
+        raise BenchError(f"the model misses the ladder run's TAP by {miss:.3g} LSB of the tap")
+    return ladder
 
 
 # Report
@@ -382,9 +395,7 @@ def main(argv=None):
         if args.core or args.parameters:
             if not (args.core and args.parameters):
                 raise BenchError("--core and --parameters go together")
-            table = read_probes(args.parameters)
-            resistance, _ = solve_resistances(table)
-            ladder = ladder_from(resistance, *fit_source(table))
+            ladder = ladder_from_table(read_probes(args.parameters))
             core = read_core(args.core)
         else:
             sample = f"{os.environ.get('SIGNOFF_CORNER')}, sample {os.environ.get('SIGNOFF_SEED')}"

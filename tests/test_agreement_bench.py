@@ -286,3 +286,14 @@ def test_missing_values_fail(tmp_path):
     status = sweep_table.main(["linearity", str(tmp_path), str(tmp_path / "table.md"), "--command", "make sweep-dnl"])
     assert status == 1
     assert not (tmp_path / "table.md").exists()
+
+
+def test_ladder_run_the_model_cannot_meet_fails(tmp_path, monkeypatch, capsys):
+    print("a ladder run whose TAP at code 511 is moved by 10 uV")
+    status, _, error = run_bench(
+        tmp_path, monkeypatch, capsys,
+        "--core", str(CASES / "tt_sample_2_core.txt"),
+        "--parameters", str(CASES / "ladder_tap_moved.txt"),
+    )
+    assert status == 1
+    assert "misses the ladder run's TAP" in error
