@@ -62,15 +62,16 @@ clean:
 # Long sweeps, outside CI, recorded under doc/sweeps
 .PHONY: sweep-dnl sweep-codes
 SWEEPS := build/sweeps
+SWEEP_JOBS ?= 2
 
 # DNL and INL of 200 mismatch samples at the corner that held the worst DNL
 sweep-dnl: logic layout
-	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_hot --samples 200 -j 2 --out $(SWEEPS)/linearity_ff_hot_200; \
+	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_hot --samples 200 -j $(SWEEP_JOBS) --out $(SWEEPS)/linearity_ff_hot_200; \
 	$(PYTHON) scripts/sweep_table.py linearity $(SWEEPS)/linearity_ff_hot_200 doc/sweeps/linearity_ff_hot_200.md \
-	  --command "make sweep-dnl" --status $$?
+	  --command "make sweep-dnl SWEEP_JOBS=$(SWEEP_JOBS)" --status $$?
 
 # Transistor core at every code against the model, at typical
 sweep-codes: logic layout
-	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --samples 2 --at sweep=1 -j 2 --out $(SWEEPS)/codes_tt; \
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --samples 2 --at sweep=1 -j $(SWEEP_JOBS) --out $(SWEEPS)/codes_tt; \
 	$(PYTHON) scripts/sweep_table.py codes $(SWEEPS)/codes_tt doc/sweeps/codes_tt.md \
-	  --command "make sweep-codes" --status $$?
+	  --command "make sweep-codes SWEEP_JOBS=$(SWEEP_JOBS)" --status $$? --samples 2

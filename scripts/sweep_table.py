@@ -160,9 +160,10 @@ CODES_FIGURES = (
 )
 
 
-def codes_table(run, command, status):
+def codes_table(run, command, status, asked):
     values = read_values(run, "model_agreement")
     samples = sorted(values, key=sample_number)
+    missing = sorted(set(range(1, asked + 1)) - {sample_number(where) for where in samples})
     columns = {where: read_figures(sample_folder(run, "agreement", where) / "command.log") for where in samples}
     lines = ["# Transistor core at every code against the model, tt", ""] + header(command, status)
     lines += [
@@ -187,6 +188,9 @@ def codes_table(run, command, status):
             cells.append(text)
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines.append("")
+    if missing:
+        names = ", ".join(str(number) for number in missing)
+        lines += [f"Sample {names} of {asked} gave no figure; its log is in the run folder.", ""]
     return lines
 
 
@@ -197,14 +201,14 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--status", type=int, default=0, help="exit status of the run")
-    parser.add_argument("--samples", type=int, default=200, help="samples asked of the linearity sweep")
+    parser.add_argument("--samples", type=int, default=200, help="samples asked of the sweep")
     args = parser.parse_args(argv)
     try:
         print(f"reading {args.run}")
         if args.kind == "linearity":
             lines = linearity_table(args.run, args.command, args.status, args.samples)
         else:
-            lines = codes_table(args.run, args.command, args.status)
+            lines = codes_table(args.run, args.command, args.status, args.samples)
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
         Path(args.output).write_text("\n".join(lines))
         print(f"wrote {args.output}")

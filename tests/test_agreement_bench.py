@@ -297,3 +297,22 @@ def test_ladder_run_the_model_cannot_meet_fails(tmp_path, monkeypatch, capsys):
     )
     assert status == 1
     assert "misses the ladder run's TAP" in error
+
+
+def test_codes_table_lists_a_missing_sample():
+    print("table of a code sweep whose second sample gave no figure")
+    text = "\n".join(sweep_table.codes_table(CASES / "sweep_codes", "make sweep-codes", 1, 2))
+    assert "| VOUT INL, transistors against model, largest difference | 0.0123 at 384 |" in text
+    assert "| TAP DNL, transistors against model, largest difference | 0.0060 at 40 |" in text
+    assert "Sample 2 of 2 gave no figure" in text
+
+
+def test_codes_table_needs_every_figure(tmp_path):
+    print("a code sweep whose log lacks the TAP DNL")
+    run = tmp_path / "run"
+    folder = run / "spec" / "agreement" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value\nmodel_agreement,tt sample 1,0.01\n")
+    (folder / "command.log").write_text("inl_error_lsb = 0.01\ninl_error_code = 384\n")
+    with pytest.raises(sweep_table.TableError, match="printed no"):
+        sweep_table.codes_table(run, "make sweep-codes", 0, 1)
