@@ -78,6 +78,8 @@ clean:
 .PHONY: sweep-dnl sweep-codes
 SWEEPS := build/sweeps
 SWEEP_JOBS ?= 2
+# One sample of the every-code sweep takes about two hours
+SWEEP_CODE_SAMPLES ?= 1
 
 # DNL and INL of 200 mismatch samples at the corner that held the worst DNL
 sweep-dnl: logic layout
@@ -87,6 +89,6 @@ sweep-dnl: logic layout
 
 # Transistor core at every code against the model, at typical
 sweep-codes: logic layout
-	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --samples 2 --at sweep=1 -j $(SWEEP_JOBS) --out $(SWEEPS)/codes_tt; \
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --samples $(SWEEP_CODE_SAMPLES) --at sweep=1 -j $(SWEEP_JOBS) --out $(SWEEPS)/codes_tt; \
 	$(PYTHON) scripts/sweep_table.py codes $(SWEEPS)/codes_tt doc/sweeps/codes_tt.md \
-	  --command "make sweep-codes SWEEP_JOBS=$(SWEEP_JOBS)" --status $$? --samples 2
+	  --command "make sweep-codes SWEEP_JOBS=$(SWEEP_JOBS) SWEEP_CODE_SAMPLES=$(SWEEP_CODE_SAMPLES)" --status $$? --samples $(SWEEP_CODE_SAMPLES)
