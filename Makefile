@@ -78,8 +78,8 @@ clean:
 .PHONY: sweep-dnl sweep-codes
 SWEEPS := build/sweeps
 SWEEP_JOBS ?= 2
-# One sample of the every-code sweep takes about two hours
-SWEEP_CODE_SAMPLES ?= 1
+# signoff draws at least two mismatch samples; each takes about two hours
+SWEEP_CODE_SAMPLES ?= 2
 
 # DNL and INL of 200 mismatch samples at the corner that held the worst DNL
 sweep-dnl: logic layout
