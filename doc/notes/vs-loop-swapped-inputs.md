@@ -10,4 +10,4 @@ With positive feedback the loop latches. VS falls until the ground-switch driver
 
 ## Fix
 
-The planted fault for this slip is aimed at the VS row (vs_range), which fails by its figure. The stability row keeps failing as "not measured" under the same fault, which signoff counts as a failure but not as a catch. Printing a phase margin of zero, or the loop gain's sign at low frequency as a figure of its own, when no crossing is found would let the stability row catch the slip by its figure too.
+The planted fault for this slip is aimed at the amplifier's own bench (vs_ota), which closes the loop through the replica at DC and runs in about a second a corner. With the fault it prints a gain of −41.9 dB at tt, so the row vs_ota_gain_all_corners fails by its figure. The vs_loop bench catches it too, by the VS row (vs_range), but its power-up transient takes about 2.3 minutes a corner. Its stability row fails as "not measured" under the same fault, which signoff counts as a failure but not as a catch.
