@@ -1,10 +1,8 @@
 """Model against transistors, INL at sampled codes."""
 
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,8 +17,10 @@ from linearity import (  # noqa: E402
     BenchError,
     fit_source,
     ladder_from,
+    read_codes,
     read_probes,
     read_wiring,
+    run_ngspice,
     simulate,
     solve_resistances,
 )
@@ -42,9 +42,6 @@ PROBES = ("vout", "tap", "vs")
 # Model against its own ladder run, in LSB of the tap, as the linearity bench holds it
 TAP_MISS_LIMIT_LSB = 0.005
 
-PROBE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-CODE_LINE = re.compile(r"^code (\d+)$")
-FAILURES = ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence", "transient op")
 
 
 # Deck
@@ -103,21 +100,6 @@ def deck_text(header, netlist, core, vdd, vref, codes):
         redirect = ">>"
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def run_ngspice(directory, deck):
-    log = deck.with_suffix(".log")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-
-    # A failed operating point falls back to a transient one, which is not trusted here
-    for line in text.splitlines():
-        for pattern in FAILURES:
-            if pattern in line.lower():
-                raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
 
 
 def cards(text):
@@ -187,45 +169,17 @@ def simulate_core(directory, codes):
 # Core probe file
 
 
+def core_probe_name(vector):
+    """v(vout) is vout, v(xcore.tap) is tap."""
+    name = re.fullmatch(r"v\((?:xcore\.)?(\w+)\)", vector.lower())
+    if not name or name.group(1) not in PROBES:
+        raise BenchError(f"unknown probe {vector}")
+    return name.group(1)
+
+
 def read_core(path):
     """VOUT, TAP and VS of each code from the core run."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"core probe file {path} is missing")
-    table = {}
-    code = None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        header = CODE_LINE.match(line.strip())
-        if header:
-            code = int(header.group(1))
-            if code in table:
-                raise BenchError(f"{path}:{number}: code {code} appears twice")
-            table[code] = {}
-            continue
-        match = PROBE_LINE.match(line)
-        if not match or code is None:
-            raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
-        name = re.fullmatch(r"v\((?:xcore\.)?(\w+)\)", match.group(1).lower())
-        if not name or name.group(1) not in PROBES:
-            raise BenchError(f"{path}:{number}: unknown probe {match.group(1)}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unreadable value '{match.group(2)}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: value {value}")
-        table[code][name.group(1)] = value
-    if not table:
-        raise BenchError(f"core probe file {path} holds no code")
-    for code, values in table.items():
-        missing = [name for name in PROBES if name not in values]
-        if missing:
-            raise BenchError(f"{path}: code {code} lacks {', '.join(missing)}")
-        if not 0 <= code < 1 << BITS:
-            raise BenchError(f"{path}: code {code} out of range")
-    return table
+    return read_codes(path, core_probe_name, PROBES, "core probe")
 
 
 # Measurement

@@ -136,16 +136,19 @@ def simulate(directory, codes):
     return probes
 
 
-def run_ngspice(directory, deck, log):
+# A failed operating point falls back to a transient one, which is not trusted here
+FAILURES = ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence",
+            "transient op", "aborted")
+
+
+def run_ngspice(directory, deck, log=None):
+    log = deck.with_suffix(".log") if log is None else log
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-
-    # A failed operating point falls back to a transient one, which is not trusted here
-    for pattern in ("error", "singular matrix", "timestep too small", "iteration limit", "no convergence",
-                    "transient op", "aborted"):
+    for pattern in FAILURES:
         if pattern in text.lower():
             line = next(item for item in text.splitlines() if pattern in item.lower())
             raise BenchError(f"ngspice reported '{line.strip()}', see {log}")
@@ -168,25 +171,29 @@ def probe_name(vector):
     return "vref" if name == "vref_pin" else name
 
 
-def read_probes(path):
-    """Node voltages and the ladder's input current of each code."""
+def read_sections(path, header, probe, kind, section):
+    """Probe values under each header line of a probe file, as {key: {probe: value}}.
+
+    header matches a section's first line and captures its key; probe maps a
+    vector name to the probe's own name, or raises BenchError.
+    """
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"probe file {path} is missing")
+        raise BenchError(f"{kind} file {path} is missing")
     table = {}
-    code = None
+    key = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip() or line.startswith("*"):
             continue
-        header = CODE_LINE.match(line.strip())
-        if header:
-            code = int(header.group(1))
-            if code in table:
-                raise BenchError(f"{path}:{number}: code {code} appears twice")
-            table[code] = {}
+        match = header.match(line.strip())
+        if match:
+            key = match.group(1)
+            if key in table:
+                raise BenchError(f"{path}:{number}: {section} {key} appears twice")
+            table[key] = {}
             continue
         match = PROBE_LINE.match(line)
-        if not match or code is None:
+        if not match or key is None:
             raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
         try:
             value = float(match.group(2))
@@ -194,16 +201,31 @@ def read_probes(path):
             raise BenchError(f"{path}:{number}: unreadable value '{match.group(2)}'") from None
         if not math.isfinite(value):
             raise BenchError(f"{path}:{number}: value {value}")
-        table[code][probe_name(match.group(1))] = value
+        try:
+            name = probe(match.group(1))
+        except BenchError as error:
+            raise BenchError(f"{path}:{number}: {error}") from None
+        table[key][name] = value
     if not table:
-        raise BenchError(f"probe file {path} holds no code")
+        raise BenchError(f"{kind} file {path} holds no {section}")
+    return table
+
+
+def read_codes(path, probe, names, kind):
+    """Sections headed 'code N', each holding every one of names."""
+    table = {int(code): values for code, values in read_sections(path, CODE_LINE, probe, kind, "code").items()}
     for code, values in table.items():
-        missing = [name for name in PROBES + ["current"] if name not in values]
+        missing = [name for name in names if name not in values]
         if missing:
             raise BenchError(f"{path}: code {code} lacks {', '.join(missing)}")
         if not 0 <= code < 1 << BITS:
             raise BenchError(f"{path}: code {code} out of range")
     return table
+
+
+def read_probes(path):
+    """Node voltages and the ladder's input current of each code."""
+    return read_codes(path, probe_name, PROBES + ["current"], "probe")
 
 
 # Kirchhoff solve
@@ -570,35 +592,17 @@ def simulate_blocks(directory, levels, segment_length):
     run_ngspice(directory, deck, directory / "blocks.log")
 
 
+def block_probe_name(vector):
+    """v(xbuf.out) is out."""
+    name = re.fullmatch(r"v\((.+)\)", vector.lower())
+    if not name:
+        raise BenchError(f"unknown probe {vector}")
+    return name.group(1).split(".")[-1]
+
+
 def read_block_probes(path):
     """Probed voltages of each named block operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"block probe file {path} is missing")
-    table, point = {}, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        header = POINT_LINE.match(line.strip())
-        if header:
-            point = header.group(1)
-            if point in table:
-                raise BenchError(f"{path}:{number}: point {point} appears twice")
-            table[point] = {}
-            continue
-        match = PROBE_LINE.match(line)
-        if not match or point is None:
-            raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
-        name = re.fullmatch(r"v\((.+)\)", match.group(1).lower())
-        if not name:
-            raise BenchError(f"{path}:{number}: unknown probe {match.group(1)}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unreadable value '{match.group(2)}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: value {value}")
-        table[point][name.group(1).split(".")[-1]] = value
+    table = read_sections(path, POINT_LINE, block_probe_name, "block probe", "point")
     expected = list(block_points((0, 0, 0)))
     if sorted(table) != sorted(expected):
         raise BenchError(f"{path} holds points {sorted(table)}, not {sorted(expected)}")
