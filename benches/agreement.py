@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from linearity import (  # noqa: E402
     CODES,
     BenchError,
+    code_operating_points,
     fit_source,
     ladder_from,
     read_codes,
@@ -88,16 +89,7 @@ def deck_text(header, netlist, core, vdd, vref, codes):
         "set num_threads=1",
         "set numdgt=15",
     ]
-    redirect = ">"
-    for code in codes:
-        lines.append(f"* code {code}")
-        for k in range(BITS):
-            level = vdd if code >> k & 1 else 0
-            lines.append(f"alter vc{k} dc={level}")
-        lines.append("op")
-        lines.append(f'echo "code {code}" {redirect} core.txt')
-        lines.append("print v(vout) v(xcore.tap) v(xcore.vs) >> core.txt")
-        redirect = ">>"
+    lines += code_operating_points(codes, vdd, "v(vout) v(xcore.tap) v(xcore.vs)", "core.txt")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -108,6 +108,14 @@ def deck_text(header, netlist, vdd, vref, codes):
     vectors = " ".join(
         ["v(vref_pin)", "v(tap)", "i(vladder)", "v(vs)"] + [f"v(xlad.{node})" for node in LADDER_NODES]
     )
+    lines += code_operating_points(codes, vdd, vectors, "probes.txt")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def code_operating_points(codes, vdd, vectors, output):
+    """Control lines that set each code on the vc sources, solve it and print vectors under 'code N'."""
+    lines = []
     redirect = ">"
     for code in codes:
         lines.append(f"* code {code}")
@@ -115,11 +123,10 @@ def deck_text(header, netlist, vdd, vref, codes):
             level = vdd if code >> k & 1 else 0
             lines.append(f"alter vc{k} dc={level}")
         lines.append("op")
-        lines.append(f'echo "code {code}" {redirect} probes.txt')
-        lines.append(f"print {vectors} >> probes.txt")
+        lines.append(f'echo "code {code}" {redirect} {output}')
+        lines.append(f"print {vectors} >> {output}")
         redirect = ">>"
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def simulate(directory, codes):
