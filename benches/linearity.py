@@ -687,7 +687,11 @@ def report_model(ladder, wiring, directory, blocks=None):
           f"worst INL at VOUT {inl_value:+.4f} LSB at code {inl_code}")
     print(f"noise estimate from .noise, {band[0]:g} Hz to {band[1] / 1e6:g} MHz, "
           f"source {source / 1e3:.3f} kOhm, load 10 pF and 5 kOhm: {rms * 1e6:.1f} uV rms")
-    print(f"buffer_open_loop_gain_db = {20 * math.log10(buffer.open_loop_gain):.3f}")
+    print(f"buffer_inverse_gain_ppm = {1e6 / buffer.open_loop_gain:.4f}")
+    if buffer.open_loop_gain > 0:
+        print(f"buffer_open_loop_gain_db = {20 * math.log10(buffer.open_loop_gain):.3f}")
+    else:
+        print("the input pair's common-mode error outweighs the finite gain, so the effective gain is negative")
     print(f"buffer_feedback = {buffer.feedback:.7f}")
     print(f"buffer_gain_error_lsb = {output_buffer.gain_error(buffer) * 1024:.4f}")
     print(f"buffer_offset_mv = {output_buffer.input_offset(buffer) * 1e3:.4f}")

@@ -10,6 +10,8 @@ TRIM_CODES = 128
 
 @dataclass
 class Buffer:
+    # Effective gain from the end points, which also holds the input pair's
+    # common-mode error, so under mismatch it can come out negative.
     open_loop_gain: float
     feedback: float = 0.5
     offset: float = 0.0

@@ -103,9 +103,12 @@ def read_ladder(record):
 def read_buffer(record):
     values = {key: number(record, key, "buffer") for key in BUFFER_FIELDS}
     values["trim_code"] = int(values["trim_code"])
-    if values["open_loop_gain"] <= 0 or values["feedback"] <= 0:
-        raise ParameterError("buffer gain or feedback is not positive")
-    return output_buffer.Buffer(**values)
+    if values["open_loop_gain"] == 0 or values["feedback"] <= 0:
+        raise ParameterError("buffer gain is zero or feedback is not positive")
+    buffer = output_buffer.Buffer(**values)
+    if not output_buffer.closed_loop_gain(buffer) > 0:
+        raise ParameterError("buffer closed-loop gain is not positive")
+    return buffer
 
 
 def read_wiring(record):

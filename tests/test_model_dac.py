@@ -153,8 +153,10 @@ def garble(kind):
         values["buffer"]["open_loop_gain"] = "8e3"
     elif kind == "nan offset":
         values["buffer"]["offset"] = float("nan")
-    elif kind == "negative gain":
-        values["buffer"]["open_loop_gain"] = -8e3
+    elif kind == "zero gain":
+        values["buffer"]["open_loop_gain"] = 0.0
+    elif kind == "reversing gain":
+        values["buffer"]["open_loop_gain"] = -1.0
     elif kind == "no coefficient":
         values["metal"] = {}
     elif kind == "no temperature":
@@ -168,13 +170,21 @@ def garble(kind):
 
 @pytest.mark.parametrize(
     "kind",
-    ["no buffer", "short legs", "text gain", "nan offset", "negative gain", "no coefficient", "no temperature",
-     "unknown wiring", "negative leg"],
+    ["no buffer", "short legs", "text gain", "nan offset", "zero gain", "reversing gain", "no coefficient",
+     "no temperature", "unknown wiring", "negative leg"],
 )
 def test_garbled_parameter_file_fails(tmp_path, kind):
     print(f"garbling the parameter file: {kind}")
     with pytest.raises(ParameterError):
         load(write(tmp_path, garble(kind)))
+
+
+def test_negative_effective_gain_is_read(tmp_path):
+    print("reading a buffer whose common-mode error outweighs its finite gain")
+    values = garble("none")
+    values["buffer"]["open_loop_gain"] = -8e3
+    buffer = load(write(tmp_path, values)).buffer
+    assert 1 / (buffer.feedback + 1 / buffer.open_loop_gain) == pytest.approx(1 / (buffer.feedback - 1 / 8e3))
 
 
 def test_unparsable_parameter_file_fails(tmp_path):
