@@ -50,7 +50,7 @@ figures: logic layout
 	$(PYTHON) scripts/plot_glitch.py $(RUNS).function/spec/function/tt doc/figures/carry_glitch_tt.png
 	$(PYTHON) scripts/plot_settling.py $(RUNS).settling/spec/settling/tt doc/figures/settling_tt.png
 	$(PYTHON) scripts/plot_trim.py $(RUNS).trim/spec/trim/tt_temp_27_vdd_1.8 doc/figures/trim_tt.png
-	$(PYTHON) scripts/plot_linearity.py $(RUNS).linearity/spec/linearity doc/figures/linearity_tt.png
+	$(PYTHON) scripts/plot_linearity.py $(RUNS).linearity/spec/linearity doc/figures/linearity_worst.png
 	$(PYTHON) scripts/plot_layout.py build/layout/ladder_array.gds doc/figures/ladder_array_layout.png
 
 # Run the shortest bench of each block at the crossings of the ranges, outside CI

@@ -42,16 +42,18 @@ simulates the extracted array (capacitance only) with the other blocks as
 schematics, marked "extracted array" below. Benches without the ladder run on
 the schematics. DNL and INL come from the numpy model with every resistance and
 switch solved from the extracted array in each sample. All figures come from one
-run of `make signoff` (the CI run) on this commit, at the five corners tt,
-ss_cold, ff_hot, sf_cold and fs_cold. Worst is the worst corner or sample. The
-model's agreement with the transistors is not built yet and stands open in
-`signoff/pending`.
+run of `make signoff` (the CI run, `.ci/run` in a fresh clone) at commit
+bf84030, at the five corners tt, ss_cold, ff_hot, sf_cold and fs_cold. Worst is
+the worst corner or sample. Both configurations end `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | DNL over all codes, 20 seeds | within 0.9 LSB | 0.563 LSB | ff_hot, sample 16 | model, extracted array |
 | DNL stretch goal (printed) | within 0.5 LSB | 0.563 LSB (missed in 4 of 100 runs) | ff_hot, sample 16 | model, extracted array |
 | INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.328 LSB | ff_hot, sample 16 | model, extracted array |
+| DNL with mismatch off | within 0.9 LSB | 0.047 LSB | sf_cold | model, extracted array |
+| Model against the transistors, INL at 17 codes, 5 seeds | within 0.2 LSB | 0.037 LSB | sf_cold, sample 5 | model and extracted array |
+| Output noise, 1 Hz to 100 MHz, estimate from .noise (printed) | none | 0.20 to 0.24 LSB rms | ff_hot, sample 12 | model, schematic buffer |
 | Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.85 LSB | sf_cold | extracted array |
 | Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | extracted array |
 | Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.43 LSB | sf_cold | extracted array |
@@ -72,10 +74,10 @@ model's agreement with the transistors is not built yet and stands open in
 | Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 61.0 deg | ff_hot | schematic |
 | Buffer open-loop gain | at least 75 dB | 78.2 dB | sf_cold | schematic |
 | Ladder array DRC (KLayout deck and Magic) and LVS | no error, a match | clean, match | | layout |
-| Ladder array 511 to 512 carry, gates at fixed levels | within 0.2 LSB | 0.035 LSB | ff_hot | extracted array |
+| Ladder array 511 to 512 carry, gates at fixed levels | within 0.2 LSB | 0.034 LSB | ff_hot | extracted array |
 | Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus | RTL |
 | Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.13 ns | fast | routed |
-| Model against the transistors, INL at 17 codes | within 0.2 LSB | not built | | model |
+| Planted faults (two circuit, one layout, one logic in dac10; one layout in ladder_array) | each caught | 5 of 5 caught | | |
 
 The replica loop's residual Rn - Rp of one leg stays between -0.94 ohm and
 +1.31 ohm over the 100 mismatch runs of the vs_mismatch bench, and VS settles

@@ -108,42 +108,45 @@ A row that says "not run" has no figure in the run that made the table.
 | Parameter | Limit | Min | Typ | Max | Unit | Source | Worst at | Runs |
 |---|---|---|---|---|---|---|---|---|
 | Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
-| Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
-| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.03295 | 0.1949 | 0.5499 | LSB | model | tt sample 16 (0.5499) | tt (20 samples) |
-| DNL stretch goal, model | ≤ 0.5, goal | 0.03295 | 0.1949 | 0.5499 | LSB | model | tt sample 16 (0.5499) | tt (20 samples) |
-| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.04979 | 0.1402 | 0.3155 | LSB | model | tt sample 16 (0.3155) | tt (20 samples) |
-| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | not run | not run | not run | LSB |  |  | not run |
-| Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | 0.02271 | 0.02271 | 0.02271 | LSB | extracted | tt (0.02271) | tt |
-| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.1317 | 0.02291 | 0.1218 | LSB | extracted | tt sample 10 (−0.1317) | tt (10 samples) |
-| Offset at code 128 before trim, quoted | quoted | −2.44 | −0.1222 | 4.609 | LSB | extracted | tt sample 2 (4.609) | tt (10 samples) |
+| Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6381 | 0.6381 | 0.854 | LSB | extracted | sf_cold (0.854) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.03295 | 0.1949 | 0.5635 | LSB | model | ff_hot sample 16 (0.5635) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| DNL stretch goal, model | ≤ 0.5, goal | 0.03295 | 0.1949 | 0.5635 | LSB | model | ff_hot sample 16 (0.5635) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.04979 | 0.1402 | 0.3275 | LSB | model | ff_hot sample 16 (0.3275) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | 0.00397 | 0.00609 | 0.03717 | LSB | model | sf_cold sample 5 (0.03717) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples), sf_cold (5 samples), fs_cold (5 samples) |
+| Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | −0.04891 | 0.02271 | 0.03811 | LSB | extracted | sf_cold (−0.04891) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.4348 | 0.02291 | 0.3266 | LSB | extracted | sf_cold sample 5 (−0.4348) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
+| Offset at code 128 before trim, quoted | quoted | −2.812 | −0.1222 | 5.067 | LSB | extracted | sf_cold sample 2 (5.067) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
 | Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.187 | 1.187 | 1.187 | mV | schematic | tt, sigma of 30 samples (1.187) | tt, sigma of 30 samples |
-| Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 38.37 | 38.37 | 38.37 | LSB | schematic | tt temp=27 vdd=1.8 (38.37) | tt |
-| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
-| Settling stretch goal | ≤ 1, goal | 0.3219 | 0.3219 | 0.3219 | us | extracted | tt (0.3219) | tt |
+| Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 32.84 | 38.37 | 43.51 | LSB | schematic | ff_hot temp=27 vdd=1.8 (32.84) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.2771 | 0.3219 | 0.3515 | us | extracted | ss_cold (0.3515) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Settling stretch goal | ≤ 1, goal | 0.2771 | 0.3219 | 0.3515 | us | extracted | ss_cold (0.3515) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | AVDD and VREF current at code 512, load current excluded | ≤ 350 | 277.5 | 277.5 | 277.5 | uA | extracted | tt (277.5) | tt |
 | Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | 0.001365 | 0.001365 | 0.001365 | LSB | extracted | tt (0.001365) | tt |
-| Replica-loop OTA open-loop DC gain | ≥ 70 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
-| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 85.84 | 85.84 | 85.84 | deg | extracted | tt (85.84) | tt |
-| Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 62.81 | 62.81 | 62.81 | deg | schematic | tt (62.81) | tt |
+| Replica-loop OTA open-loop DC gain | ≥ 70 | 93.26 | not run | 93.26 | dB | schematic | ss_cold (93.26) | ss_cold |
+| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 70.44 | 85.84 | 87.7 | deg | extracted | sf_cold (70.44) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 61.02 | 62.81 | 64.68 | deg | schematic | ff_hot (61.02) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Reset test in Icarus, outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
-| Sequencer setup slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
-| Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | not run | not run | not run | ns |  |  | not run |
-| Sequencer routed by the stock flow, violations after routing | ≤ 0 | not run | not run | not run |  |  |  | not run |
-| Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.33 | 93.33 | 93.33 | dB | schematic | tt (93.33) | tt |
-| VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.9857 | 0.9857 | 0.9857 | V | extracted | tt (0.9857) | tt |
-| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.392 | 0.392 | 0.392 | us | extracted | tt (0.392) | tt |
+| Sequencer setup slack, worst of slow and fast corners, 5% derate | ≥ 0 | 2397 | 2397 | 2397 | ns | logic | tt (2397) | tt |
+| Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | 0.134 | 0.134 | 0.134 | ns | logic | tt (0.134) | tt |
+| Sequencer routed by the stock flow, violations after routing | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
+| Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.16 | 93.33 | 93.37 | dB | schematic | fs_cold (93.16) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.8326 | 0.9857 | 1.087 | V | extracted | sf_cold (0.8326) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.3261 | 0.392 | 0.3939 | us | extracted | ss_cold (0.3939) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | 0.0242 | 0.0242 | 0.0242 | mV | extracted | tt (0.0242) | tt |
 | TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | 0.311 | 0.311 | 0.311 | LSB | extracted | tt (0.311) | tt |
-| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 2.278 | 2.278 | 2.278 | ns | extracted | tt (2.278) | tt |
-| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.484 | 2.484 | 2.484 | ns | extracted | tt (2.484) | tt |
-| Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 80.88 | 80.88 | 80.88 | dB | schematic | tt (80.88) | tt |
-| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.951 | 0.9761 | 1.022 | V | extracted | tt sample 16 (0.951) | tt (20 samples) |
-| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.7784 | 0.8239 | 0.849 | V | extracted | tt sample 6 (0.7784) | tt (20 samples) |
-| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 53.24 | 56.19 | 58.13 | dB | extracted | tt sample 6 (53.24) | tt (20 samples) |
-| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 84.35 | 85.53 | 86.87 | deg | extracted | tt sample 16 (84.35) | tt (20 samples) |
+| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 1.928 | 2.278 | 2.97 | ns | extracted | ff_hot (1.928) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.056 | 2.484 | 3.736 | ns | extracted | ff_hot (2.056) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 78.23 | 80.88 | 80.88 | dB | schematic | sf_cold (78.23) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| DNL with mismatch off at every corner, from switch resistance, wiring and the VREF source alone, model | ≤ 0.9 | 0.02795 | 0.0325 | 0.047 | LSB | model | sf_cold (0.047) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Output noise from 1 Hz to 100 MHz at code 512, estimate from .noise on the buffer and trim DAC driven from the ladder's resistance, model | quoted | 0.2027 | 0.2265 | 0.2419 | LSB | model | ff_hot sample 12 (0.2419) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8251 | 0.9761 | 1.156 | V | extracted | sf_cold sample 12 (0.8251) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.6054 | 0.8239 | 0.9575 | V | extracted | fs_cold sample 6 (0.6054) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 46.62 | 56.19 | 71.02 | dB | extracted | ff_hot sample 6 (46.62) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 68.18 | 85.53 | 88.51 | deg | extracted | sf_cold sample 16 (68.18) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Step error at the 511 to 512 carry at TAP, in LSB of the tap, with the array's gates driven from fixed levels (VS at 1.0 V) | −0.2 to 0.2 | −0.006462 | 0.02424 | 0.03449 | LSB | extracted | ff_hot (0.03449) | tt, ss_cold, ff_hot |
 
-Generated by scripts/datasheet_table.py from `signoff sim signoff/dac10.toml BENCH --corner tt -j 2, for each bench but flow` at commit c2b53fb. Typ is the tt value, or the median of the tt samples. This is a first cut from single benches at tt only. The whole sign-off run fills in the other corners.
+Generated by scripts/datasheet_table.py from `make signoff (CI run, .ci/run in a fresh clone)` at commit bf84030. Typ is the tt value, or the median of the tt samples.
 
 <!-- electrical characteristics: end -->
 
@@ -156,17 +159,20 @@ few codes in each mismatch sample, solves every leg, rung and switch resistance
 from the probed ladder nodes, adds the drawn wiring, and then solves all 1024
 codes. INL uses an endpoint fit over codes 86 to 938.
 
-![DNL and INL of the worst sample](figures/linearity_tt.png)
+![DNL and INL of the worst sample](figures/linearity_worst.png)
 
 The largest DNL over the samples and corners of the run behind the
-electrical characteristics is <!-- value dnl worst -->0.5499 LSB (tt sample 16)<!-- end value -->,
-and the largest INL is <!-- value inl worst -->0.3155 LSB (tt sample 16)<!-- end value -->.
-The plot shows the worst sample of `signoff sim signoff/dac10.toml linearity
---corner tt`, drawn by scripts/plot_linearity.py. In this sample the 511 to
-512 carry sets both the DNL and the INL.
+electrical characteristics is <!-- value dnl worst -->0.5635 LSB (ff_hot sample 16)<!-- end value -->,
+and the largest INL is <!-- value inl worst -->0.3275 LSB (ff_hot sample 16)<!-- end value -->.
+The plot shows the worst of the 105 linearity runs of that sign-off run
+(`make signoff`, the CI run at commit bf84030), drawn by
+scripts/plot_linearity.py. In this sample the 511 to 512 carry sets both the
+DNL and the INL. A longer run of 200 mismatch samples at ff_hot on the model
+gave a worst DNL of 0.709 LSB and a worst INL of 0.398 LSB
+(`make sweep-dnl`, whose table is committed with the long sweeps).
 
 The model agrees with the transistors on INL at 17 sampled codes within
-<!-- value model_agreement max -->not run<!-- end value -->
+<!-- value model_agreement max -->0.03717 LSB<!-- end value -->
 (specification limit 0.2 LSB).
 
 ## Offset and trim
@@ -182,10 +188,10 @@ temperature coefficient.
 | Trim span, code 0 to 127, at 27 C and 1.8 V | <!-- value trim_span typ -->38.37 LSB<!-- end value --> at tt | schematic |
 | Trim step at tt, fitted over codes 0 to 127 | 0.302 LSB | schematic |
 | Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.187 mV<!-- end value --> | schematic |
-| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−2.44 LSB<!-- end value --> | extracted |
-| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->4.609 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.1317 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.1218 LSB<!-- end value --> | extracted |
+| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−2.812 LSB<!-- end value --> | extracted |
+| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->5.067 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.4348 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.3266 LSB<!-- end value --> | extracted |
 
 The trim span and the offsets come from the run behind the electrical
 characteristics, over all of its corners and mismatch samples.
@@ -212,7 +218,7 @@ supply and temperature.
 
 A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
 <!-- value settling typ -->0.3219 us<!-- end value --> at tt, and within
-<!-- value settling worst -->0.3219 us (tt)<!-- end value --> at the worst of the runs
+<!-- value settling worst -->0.3515 us (ss_cold)<!-- end value --> at the worst of the runs
 behind the electrical characteristics. The falling step settles within
 <!-- value settling_falling typ -->0.392 us<!-- end value --> at tt. The plot
 comes from `signoff sim signoff/dac10.toml settling --corner tt`, drawn by
@@ -247,14 +253,18 @@ decoupling capacitor before the ground switches match the VREF switches. Wait
 for the time below after the supplies and IBIAS are up, before you rely on the
 output's linearity.
 
-| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp | Figure | Run |
-|---|---|---|
-| tt | 49.4 us | `signoff sim signoff/dac10.toml vs_loop --corner tt` |
-| ff_hot | 96.3 us | `signoff sim signoff/dac10.toml vs_loop --corner ff_hot` |
+| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp | Figure |
+|---|---|
+| tt | 49.4 us |
+| ss_cold | 19.6 us |
+| ff_hot | 96.3 us |
+| sf_cold | 16.7 us |
+| fs_cold | 24.2 us |
 
-Both figures come from the vs_loop bench, which holds the replica loop, the
-eleven switch drivers and the extracted ladder array at code 512. The
-ss_cold, sf_cold and fs_cold corners have not been run for this figure yet.
+The figures come from the vs_loop bench (startup_settle_us) in the sign-off
+run behind the electrical characteristics (`make signoff`, the CI run at
+commit bf84030). The bench holds the replica loop, the eleven switch drivers
+and the extracted ladder array at code 512. ff_hot is the slowest corner.
 Note that
 VOUT is not held low during power-up. In the function bench's plot it rises to
 about 0.3 V during the 10 us supply ramp at tt before it follows the code, so
@@ -272,7 +282,7 @@ lies between 300 kHz and 30 MHz, so a filter after VOUT lowers it.
 
 | Output noise, 1 Hz to 100 MHz, estimate | Minimum | Typical | Maximum | Source |
 |---|---|---|---|---|
-| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->not run<!-- end value --> | <!-- value output_noise typ -->not run<!-- end value --> | <!-- value output_noise max -->not run<!-- end value --> | model, from .noise |
+| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->0.2027 LSB<!-- end value --> | <!-- value output_noise typ -->0.2265 LSB<!-- end value --> | <!-- value output_noise max -->0.2419 LSB<!-- end value --> | model, from .noise |
 
 ## Supply and reference current
 
