@@ -145,6 +145,13 @@ Run the whole sign-off, as CI does:
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/dac10.toml carry --corner ss_cold`.
 
+Run the long sweeps outside CI, 200 mismatch samples of the model at ff_hot
+and the transistor core at every code at tt (about two hours), into the tables
+under `doc/sweeps/`:
+
+    make sweep-dnl
+    make sweep-codes
+
 Run the shortest bench of each block at the crossings of the supply,
 temperature and process ranges, outside CI. The tables go to
 `doc/crossings.md`:
