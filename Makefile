@@ -7,9 +7,18 @@ CONFIG := signoff/dac10.toml
 # Every configuration in signoff/, which the limits files are not: each is included by one
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout sim-function figures crossings test signoff clean
+.PHONY: all packages logic layout sim-function figures crossings test signoff clean
 
-all: logic layout
+all: packages logic layout
+
+# Install the Python packages
+# The stamp keeps a second make from running pip again.
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Compile the sequencer for ngspice's d_cosim
 logic: build/rtl/dac_logic.vvp
@@ -24,7 +33,9 @@ build/rtl/dac_logic.vvp: rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ladder_array.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
 
 build/layout/ladder_array.gds: layout/ladder_array.tcl
 	rm -f $@ build/layout/ladder_wiring.csv
@@ -33,15 +44,25 @@ build/layout/ladder_array.gds: layout/ladder_array.tcl
 	grep -E '^(segment|pmos|[0-9]+ bus|path|leg|rung|shunt|switch straps|nmos drain|wiring check|ladder_array|wrote)' build/layout/magic.log; \
 	test -s $@ || { tail -20 build/layout/magic.log; echo "layout/ladder_array.tcl wrote no GDS, see build/layout/magic.log"; exit 1; }
 
+# Draw any other block
+# Each script writes build/layout/NAME.gds last and prints its summary lines
+# with the prefix "NAME:".
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	mkdir -p $(dir $@)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1; \
+	grep -E '^$*:' build/layout/$*.log; \
+	test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no GDS, see build/layout/$*.log"; exit 1; }
+
 # Run the typical function bench and plot VOUT against code
-sim-function: logic
+sim-function: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/dac10.sim.function/spec/function/tt doc/figures/function_tt.png
 
 # Run the typical benches behind the datasheet's figures and redraw them
 # Each bench writes its own folder under build/signoff, which the plots read.
 RUNS := build/signoff/dac10.sim
-figures: logic layout
+figures: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
 	$(SIGNOFF) sim $(CONFIG) settling --corner tt -j 2
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 2
@@ -58,12 +79,12 @@ crossings: logic layout
 	bash scripts/crossings.sh
 
 # Unit tests of the project's own measurement code and logic
-test: logic
+test: packages logic layout
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration
 # Every configuration runs even after one fails, and the target fails at the end.
-signoff: logic layout
+signoff: packages logic layout
 	status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
