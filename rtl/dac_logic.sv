@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 
 module dac_logic (
+  input  logic       en,
   input  logic       test_en,
   input  logic       tclk,
   input  logic [9:0] code,
@@ -11,13 +12,16 @@ module dac_logic (
 );
 
   // Release synchroniser
-  // TEST_EN low clears everything at once; its rising edge passes two
-  // flip-flops so that a tester edge coincident with TCLK is never a
-  // recovery violation.
+  // TEST_EN low or EN low clears everything at once; the rising edge of
+  // their AND passes two flip-flops so that a tester edge coincident with
+  // TCLK is never a recovery violation.
+  logic test_run;
+  assign test_run = en & test_en;
+
   logic [1:0] release_sync;
 
-  always_ff @(posedge tclk or negedge test_en) begin
-    if (!test_en) release_sync <= 2'b00;
+  always_ff @(posedge tclk or negedge test_run) begin
+    if (!test_run) release_sync <= 2'b00;
     else          release_sync <= {release_sync[0], 1'b1};
   end
 
@@ -30,8 +34,8 @@ module dac_logic (
   logic       hold;
   logic       active;
 
-  always_ff @(posedge tclk or negedge test_en) begin
-    if (!test_en) begin
+  always_ff @(posedge tclk or negedge test_run) begin
+    if (!test_run) begin
       carry  <= 4'd0;
       upper  <= 1'b0;
       hold   <= 1'b0;
@@ -67,7 +71,12 @@ module dac_logic (
   end
 
   // Output select
-  assign mux_en   = test_en;
-  assign code_sel = (test_en && active) ? sequence_code : code;
+  // Power-down grounds every leg and opens the test mux.
+  always_comb begin
+    if (!en)          code_sel = 10'd0;
+    else if (active)  code_sel = sequence_code;
+    else              code_sel = code;
+  end
+  assign mux_en = test_run;
 
 endmodule

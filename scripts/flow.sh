@@ -40,6 +40,15 @@ for corner in "slow:$SLOW_LIB_FILES" "fast:$FAST_LIB_FILES"; do
   worst_hold=$(python3 -c "print(min(float(x) for x in '$worst_hold $hold'.split()))")
 done
 
+# Read the leakage at the fast, hot library
+export CORNER_NAME=leakage CORNER_LIB=$LEAKAGE_LIB_FILES REPORT_LEAKAGE=1
+echo "flow: leakage at $(basename "$CORNER_LIB" .lib)"
+openroad -exit -no_init -no_splash "$root/flow/report_slack.tcl" > slack_leakage.log 2>&1 \
+  || { tail -20 slack_leakage.log >&2; exit 1; }
+leakage_line=$(grep "^corner leakage leakage_w " slack_leakage.log) \
+  || { tail -20 slack_leakage.log >&2; echo "error: no leakage line" >&2; exit 1; }
+leakage_na=$(python3 -c "print(f'{float(\"${leakage_line##* }\") / 1.95 * 1e9:.2f}')")
+
 # Count routing violations from the detailed router's metrics
 violations=$(python3 - "$work/logs/sky130hd/dac_logic/base/5_2_route.json" <<'PYTHON'
 import json, sys
@@ -51,3 +60,4 @@ PYTHON
 echo "setup_slack_ns = $worst_setup"
 echo "hold_slack_ns = $worst_hold"
 echo "route_violations = $violations"
+echo "leakage_na = $leakage_na"

@@ -6,6 +6,7 @@ module dac_logic_reset_tb;
 
   localparam real HALF_PERIOD = 2000.0;
 
+  logic       en;
   logic       test_en;
   logic       tclk;
   logic [9:0] code;
@@ -14,7 +15,7 @@ module dac_logic_reset_tb;
   int         unknown = 0;
   int         samples = 0;
 
-  dac_logic dut (.test_en, .tclk, .code, .mux_en, .code_sel);
+  dac_logic dut (.en, .test_en, .tclk, .code, .mux_en, .code_sel);
 
   // Count unknown output bits
   task automatic sample(input string what);
@@ -34,6 +35,7 @@ module dac_logic_reset_tb;
     tclk = 1'b0;
     code = 10'd86;
     #(HALF_PERIOD);
+    en = 1'b1;
     test_en = 1'b0;
     #1;
     sample("in reset, clock stopped");
@@ -52,6 +54,26 @@ module dac_logic_reset_tb;
     repeat (90) begin
       #(HALF_PERIOD) tclk = 1'b1;
       #1 sample("after release");
+      #(HALF_PERIOD - 1) tclk = 1'b0;
+    end
+
+    // Power down in test mode, with TEST_EN still high
+    $display("dac_logic_reset_tb: power-down in test mode");
+    en = 1'b0;
+    #1 sample("powered down, test mode");
+    repeat (6) begin
+      #(HALF_PERIOD) tclk = 1'b1;
+      #1 sample("powered down, clock running");
+      #(HALF_PERIOD - 1) tclk = 1'b0;
+    end
+
+    // Power up and run one whole sequence
+    $display("dac_logic_reset_tb: sequence after power-up");
+    en = 1'b1;
+    #1 sample("powered up");
+    repeat (45) begin
+      #(HALF_PERIOD) tclk = 1'b1;
+      #1 sample("after power-up");
       #(HALF_PERIOD - 1) tclk = 1'b0;
     end
 

@@ -6,6 +6,7 @@ module dac_logic_tb;
 
   localparam real HALF_PERIOD = 2000.0;
 
+  logic       en = 1'b1;
   logic       test_en = 1'b0;
   logic       tclk = 1'b0;
   logic       clock_on = 1'b1;
@@ -15,7 +16,7 @@ module dac_logic_tb;
   int         failures = 0;
   int         checks = 0;
 
-  dac_logic dut (.test_en, .tclk, .code, .mux_en, .code_sel);
+  dac_logic dut (.en, .test_en, .tclk, .code, .mux_en, .code_sel);
 
   always #(HALF_PERIOD) if (clock_on) tclk = ~tclk;
 
@@ -167,6 +168,57 @@ module dac_logic_tb;
     code = 10'd654;
     #1;
     check("normal mode after stirring", 10'd654, 1'b0);
+
+    $display("dac_logic_tb: power-down in normal mode");
+    en = 1'b0;
+    for (int trial = 0; trial < 16; trial++) begin
+      code = 10'((trial * 211 + 3) % 1024);
+      #(HALF_PERIOD / 2);
+      check("powered down", 10'd0, 1'b0);
+    end
+    en = 1'b1;
+    #1;
+    check("powered up", code, 1'b0);
+
+    $display("dac_logic_tb: EN falling mid-sequence");
+    @(negedge tclk);
+    test_en = 1'b1;
+    check_sequence("before power-down", 3, 5);
+    #(HALF_PERIOD / 3);
+    en = 1'b0;
+    #1;
+    check("power-down mid-sequence", 10'd0, 1'b0);
+
+    $display("dac_logic_tb: EN low with TEST_EN high");
+    repeat (6) begin
+      @(posedge tclk);
+      code = ~code;
+      #(HALF_PERIOD);
+      check("powered down in test mode", 10'd0, 1'b0);
+    end
+    @(negedge tclk);
+    en = 1'b1;
+    #1;
+    check("power-up in test mode", code, 1'b1);
+    check_sequence("sequence after power-up", 3, 4);
+
+    $display("dac_logic_tb: EN rising with the clock stopped");
+    @(negedge tclk);
+    en = 1'b0;
+    clock_on = 1'b0;
+    #(HALF_PERIOD * 3);
+    check("stopped clock, powered down", 10'd0, 1'b0);
+    en = 1'b1;
+    #1;
+    check("stopped clock, powered up", code, 1'b1);
+    code = 10'd333;
+    #(HALF_PERIOD * 5);
+    check("stopped clock, waiting", 10'd333, 1'b1);
+    clock_on = 1'b1;
+    check_sequence("clock restarted after power-up", 3, 4);
+    test_en = 1'b0;
+    #1;
+    check("test mode left", 10'd333, 1'b0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
