@@ -79,7 +79,7 @@ def deck_text(header, netlist, core, vdd, vref, codes):
     lines += [
         "",
         "* core and its loads",
-        f"XCORE {codes_pins} muxen {trim_pins} ibias vref avdd 0 vout test_out dac_core",
+        f"XCORE {codes_pins} muxen {trim_pins} avdd ibias vref avdd 0 vout test_out dac_core",
         f"RLOAD vout 0 {LOAD_RESISTANCE}",
         "CLOAD vout 0 10p",
         "RTEST test_out 0 10meg",

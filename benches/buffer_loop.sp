@@ -7,14 +7,14 @@ buffer loop gain by Tian's method
 * supply and bias current
 Vdd avdd 0 {vdd}
 Ibias avdd ibias 5u
-Xbias ibias ib_buf ib_ota ib_trim avdd 0 bias
+Xbias ibias ib_buf ib_ota ib_trim avdd avdd 0 bias
 
 * replica-loop OTA input as the load of IB_OTA
 XOTA ib_ota ib_ota avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * buffer and trim DAC at code 64, ladder tap as 10 kOhm of res_high_po
-Xbuf tap out fb ib_buf avdd 0 buffer
-Xtrim t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd 0 trim_dac
+Xbuf tap out fb fbg ib_buf avdd avdd 0 buffer
+Xtrim t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd avdd 0 trim_dac
 XRL1 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRL2 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
 Cload out 0 10p
@@ -40,8 +40,9 @@ RT5 vt5 t5 1k
 RT6 vt6 t6 1k
 ROFF voff off 1k
 
-* loop break at the pair gate, in parallel with the strap until it is opened
-Vinj xbuf.fbg fb dc 0 ac 0
+* loop break at the pair gate: FBG is a port of the buffer, so the source
+* alone joins it to the divider tap
+Vinj fbg fb dc 0 ac 0
 Iinj 0 fb dc 0 ac 0
 
 .control
@@ -53,15 +54,14 @@ let failed = 0
 foreach vin 0.05 0.55
   alterparam vsrc = $vin
   reset
-  alter @r.xbuf.rstrap[resistance] = 1e12
 
   * voltage injection
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 40 1 1g
-  let tv = -v(fb)/v(xbuf.fbg)
+  let tv = -v(fb)/v(fbg)
   * open-loop gain from the pair gate to OUT, divider and load in place
-  let aol = mag(v(out)/v(xbuf.fbg))
+  let aol = mag(v(out)/v(fbg))
   set vplot = $curplot
 
   * current injection

@@ -52,7 +52,7 @@ RTE test_en 0 1k
 RCK tclk 0 1k
 
 XDAC code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 test_en tclk ibias vref avdd 0 vout test_out dac10
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 avdd test_en tclk ibias vref avdd 0 vout test_out dac10
 
 * loads
 CLOAD vout 0 10p

@@ -16,8 +16,8 @@ RREF vref_src vref 2
 IB ib 0 2.5u
 
 * VS loop
-XREP vref vs 0 m half vs_replica
-XOTA m half vs ib avdd 0 vs_ota
+XREP vref vs 0 m half avdd avdd vs_replica
+XOTA m half vs ib avdd avdd 0 vs_ota
 CW_VS vs 0 200f
 
 * code inputs: 511, then 512 at 0.5 us, 0 at 3 us, 1 at 5 us, 1023 at 7 us

@@ -79,11 +79,11 @@ def deck_text(header, netlist, vdd, vref, codes):
         "IBIAS avdd ibias 5u",
         "",
         "* bias, with the branches of the buffer and trim DAC returned to AVDD",
-        "XBIAS ibias avdd ib_ota avdd avdd 0 bias",
+        "XBIAS ibias avdd ib_ota avdd avdd avdd 0 bias",
         "",
         "* replica loop",
-        "XREP vref vs 0 m half vs_replica",
-        "XOTA m half vs ib_ota avdd 0 vs_ota",
+        "XREP vref vs 0 m half avdd avdd vs_replica",
+        "XOTA m half vs ib_ota avdd avdd 0 vs_ota",
         "",
         "* code inputs through 1 kOhm",
     ]
@@ -514,14 +514,15 @@ def block_deck_text(header, netlist, vdd, levels, segment_length):
         "* supply and bias current",
         f"VAVDD avdd 0 {vdd}",
         "IBIAS avdd ibias 5u",
-        "XBIAS ibias ib_buf ib_ota ib_trim avdd 0 bias",
+        "XBIAS ibias ib_buf ib_ota ib_trim avdd avdd 0 bias",
         "",
         "* replica-loop OTA input as the load of IB_OTA",
         "XOTA ib_ota ib_ota avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58",
         "",
         "* buffer and trim DAC into 10 pF and 5 kOhm",
-        "XBUF tap out fb ib_buf avdd 0 buffer",
-        "XTRIM t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd 0 trim_dac",
+        "XBUF tap out fb fbg ib_buf avdd avdd 0 buffer",
+        "RSTRAP fb fbg sky130_fd_pr__res_generic_m1 w=0.5 l=2",
+        "XTRIM t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd avdd 0 trim_dac",
         "CLOAD out 0 10p",
         "RLOAD out 0 5k",
         "",
@@ -557,7 +558,7 @@ def block_deck_text(header, netlist, vdd, levels, segment_length):
         "set num_threads=1",
         "set numdgt=15",
     ]
-    vectors = "v(src) v(tap) v(out) v(xbuf.fbg) v(mc) v(mh) v(chk)"
+    vectors = "v(src) v(tap) v(out) v(fbg) v(mc) v(mh) v(chk)"
     redirect = ">"
     for name, (level, trim) in block_points(levels).items():
         lines.append(f"* point {name}")

@@ -57,7 +57,7 @@ RT5 t5_src t5 1k
 RT6 t6_src t6 1k
 RMUX muxen 0 1k
 
-XCORE c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 muxen t0 t1 t2 t3 t4 t5 t6 ibias vref avdd 0 vout test_out dac_core
+XCORE c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 muxen t0 t1 t2 t3 t4 t5 t6 avdd ibias vref avdd 0 vout test_out dac_core
 
 CLOAD vout 0 10p
 RLOAD vout 0 5k

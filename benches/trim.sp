@@ -7,14 +7,15 @@ trim span at the code-128 input
 * supply and bias current
 Vdd avdd 0 {vdd}
 Ibias avdd ibias 5u
-Xbias ibias ib_buf ib_ota ib_trim avdd 0 bias
+Xbias ibias ib_buf ib_ota ib_trim avdd avdd 0 bias
 
 * replica-loop OTA input as the load of IB_OTA
 XOTA ib_ota ib_ota avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * buffer and trim DAC, ladder tap as 10 kOhm of res_high_po
-Xbuf tap out fb ib_buf avdd 0 buffer
-Xtrim t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd 0 trim_dac
+Xbuf tap out fb fbg ib_buf avdd avdd 0 buffer
+RSTRAP fb fbg sky130_fd_pr__res_generic_m1 w=0.5 l=2
+Xtrim t0 t1 t2 t3 t4 t5 t6 off tap fb ib_trim avdd avdd 0 trim_dac
 XRL1 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRL2 src tap 0 sky130_fd_pr__res_high_po w=5.73 l=351.3
 Cload out 0 10p

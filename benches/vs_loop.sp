@@ -14,8 +14,8 @@ RREF vref_src vref 2
 IB ib 0 dc 2.5u pwl(0 0 5u 0 15u 2.5u)
 
 * replica loop, broken between the amplifier output and the VS net
-XREP vref vs 0 m half vs_replica
-XOTA m half vso ib avdd 0 vs_ota
+XREP vref vs 0 m half avdd avdd vs_replica
+XOTA m half vso ib avdd avdd 0 vs_ota
 VI vs vso dc 0 ac 1
 II 0 vs dc 0 ac 0
 

@@ -13,11 +13,11 @@ RREF vref_src vref 2
 
 * bias current into the mirror, other branches into AVDD
 IBIAS avdd ibias 5u
-XBIAS ibias avdd ib avdd avdd 0 bias
+XBIAS ibias avdd ib avdd avdd avdd 0 bias
 
 * replica loop, broken between the amplifier output and the VS net
-XREP vref vs 0 m half vs_replica
-XOTA m half vso ib avdd 0 vs_ota
+XREP vref vs 0 m half avdd avdd vs_replica
+XOTA m half vso ib avdd avdd 0 vs_ota
 VI vs vso dc 0 ac 1
 II 0 vs dc 0 ac 0
 

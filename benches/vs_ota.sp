@@ -12,8 +12,8 @@ RREF vref_src vref 2
 IB ib 0 2.5u
 
 * replica and amplifier
-XREP vref vs 0 m half vs_replica
-XOTA inp half vs ib avdd 0 vs_ota
+XREP vref vs 0 m half avdd avdd vs_replica
+XOTA inp half vs ib avdd avdd 0 vs_ota
 
 * close the loop at DC only, inject the test signal at AC
 LDC m inp 1e12

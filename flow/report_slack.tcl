@@ -15,6 +15,5 @@ puts "corner $::env(CORNER_NAME) setup [format %.3f $setup] hold [format %.3f $h
 # Leakage needs no activity, so the total of the leakage column is the
 # sequencer's share of the macro's power-down current.
 if {[info exists ::env(REPORT_LEAKAGE)]} {
-    set leakage [lindex [sta::design_power [sta::cmd_corner]] 2]
-    puts "corner $::env(CORNER_NAME) leakage_w [format %.4e $leakage]"
+    report_power
 }

@@ -45,9 +45,9 @@ export CORNER_NAME=leakage CORNER_LIB=$LEAKAGE_LIB_FILES REPORT_LEAKAGE=1
 echo "flow: leakage at $(basename "$CORNER_LIB" .lib)"
 openroad -exit -no_init -no_splash "$root/flow/report_slack.tcl" > slack_leakage.log 2>&1 \
   || { tail -20 slack_leakage.log >&2; exit 1; }
-leakage_line=$(grep "^corner leakage leakage_w " slack_leakage.log) \
-  || { tail -20 slack_leakage.log >&2; echo "error: no leakage line" >&2; exit 1; }
-leakage_na=$(python3 -c "print(f'{float(\"${leakage_line##* }\") / 1.95 * 1e9:.2f}')")
+leakage_w=$(awk '$1 == "Total" && NF >= 5 {print $4}' slack_leakage.log)
+[ -n "$leakage_w" ] || { tail -20 slack_leakage.log >&2; echo "error: no Total line in the power report" >&2; exit 1; }
+leakage_na=$(python3 -c "print(f'{float(\"$leakage_w\") / 1.95 * 1e9:.2f}')")
 
 # Count routing violations from the detailed router's metrics
 violations=$(python3 - "$work/logs/sky130hd/dac_logic/base/5_2_route.json" <<'PYTHON'

@@ -1,6 +1,6 @@
 * Bias current mirror
 
-.subckt bias IBIAS IB_BUF IB_OTA IB_TRIM AVDD VSS
+.subckt bias IBIAS IB_BUF IB_OTA IB_TRIM EN AVDD VSS
 
 * reference diode, 4 units of 1.25 uA
 * long units keep the ratio within a few percent over drain voltage

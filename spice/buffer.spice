@@ -1,6 +1,6 @@
 * Output buffer, gain of 2
 
-.subckt buffer INP OUT FB IB AVDD VSS
+.subckt buffer INP OUT FB FBG IB EN AVDD VSS
 
 * bias diode, two lvt units of 2.5 uA
 * lvt keeps IB at 1 V or more above VSS at 1.62 V and -40 C
@@ -64,10 +64,6 @@ XRF1 OUT RF VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRF2 RF FB VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRG1 FB RG VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRG2 RG VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
-
-* metal strap from the divider tap to the pair gate
-* The loop bench opens this strap to break the loop, so keep its name.
-RSTRAP FB FBG sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * estimated wire load
 CWOUT OUT VSS 50f

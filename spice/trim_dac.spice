@@ -1,6 +1,6 @@
 * Offset trim current DAC
 
-.subckt trim_dac T0 T1 T2 T3 T4 T5 T6 OFF TAP FB IB AVDD VSS
+.subckt trim_dac T0 T1 T2 T3 T4 T5 T6 OFF TAP FB IB EN AVDD VSS
 
 * reference diode, 71 units carry the 1.25 uA from the bias block
 * One instance with m and mult stands for n matched units: m scales the

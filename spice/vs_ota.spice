@@ -1,6 +1,6 @@
 * VS loop amplifier
 
-.subckt vs_ota INP INN OUT IB AVDD VSS
+.subckt vs_ota INP INN OUT IB EN AVDD VSS
 
 * bias mirror, 2.5 uA units
 * Wide units keep the tail's saturation voltage near 0.1 V for the 1.62 V corners.

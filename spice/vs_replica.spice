@@ -1,6 +1,6 @@
 * VS replica and half-reference divider
 
-.subckt vs_replica VREF VS VSS M HALF
+.subckt vs_replica VREF VS VSS M HALF EN AVDD
 
 * replica switch fingers, same devices as one finger of a ladder switch
 XP_REP A VSS VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58

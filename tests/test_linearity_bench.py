@@ -319,7 +319,7 @@ def test_block_deck_drives_each_point():
     text = linearity.block_deck_text("header.spice", "cells.spice", 1.8, [0.05, 0.3, 0.55], 87.0)
     assert ".options sparse" in text
     assert "set num_threads=1" in text
-    assert "XBUF tap out fb ib_buf avdd 0 buffer" in text
+    assert "XBUF tap out fb fbg ib_buf avdd avdd 0 buffer" in text
     assert text.count("sky130_fd_pr__res_high_po w=5.73 l=87.0000") == 8
     assert "temp=-40" in text and "temp=85" in text
     points = text.split("* noise at")[0]

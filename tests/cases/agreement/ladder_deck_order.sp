@@ -10,11 +10,11 @@ VLADDER vref vref_pin 0
 IBIAS avdd ibias 5u
 
 * bias, with the branches of the buffer and trim DAC returned to AVDD
-XBIAS ibias avdd ib_ota avdd avdd 0 bias
+XBIAS ibias avdd ib_ota avdd avdd avdd 0 bias
 
 * replica loop
-XREP vref vs 0 m half vs_replica
-XOTA m half vs ib_ota avdd 0 vs_ota
+XREP vref vs 0 m half avdd avdd vs_replica
+XOTA m half vs ib_ota avdd avdd 0 vs_ota
 
 * code inputs through 1 kOhm
 VC0 c0_src 0 0
