@@ -6,7 +6,9 @@ worked only from the specification, the architecture and the locked limits.
 They worked concrete cases by hand and with small numerical models, without
 circuit simulation. A second reading of the plan later added cases S1 and S2.
 The first whole circuit, run with the sign-off's fixed seeds, added cases R1 to
-R4, and a reading of the changed replica loop added CR1 to CR4.
+R4, and a reading of the changed replica loop added CR1 to CR4. A reading of
+the power-down mode, the larger MSB legs and the drawn blocks added P1 to P4,
+and a run of the signed-off macro in a fresh clone added R5 and R6.
 Each row below gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it. A covering run that does not
 exist yet is marked pending, and stands in ``signoff/pending`` too.
@@ -200,3 +202,65 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
      - switch_error at every corner on the extracted array; the linearity
        bench's carry_512_metal_tc_lsb (-0.016 LSB at sf_cold, +0.012 LSB at
        ff_hot, model, mismatch off)
+   * - P1
+     - Drawing the buffer and the replica removes nets and devices that the
+       benches use. The buffer loop bench broke its loop into xbuf.fbg and
+       altered the strap inside the buffer by name, the linearity bench
+       probes FBG, and the replica-loop mismatch bench reads the replica's
+       inner nets A and B. Extraction renames devices and merges unlabelled
+       nets.
+     - serious
+     - FBG is a port of the buffer, and the strap sits in dac_core and in
+       the benches. The loop bench breaks the loop at FBG with a zero-volt
+       source and alters nothing inside a block. Every probed net is
+       labelled in its block's top cell, and a bench stops with an error
+       when a probe is missing.
+     - buffer_loop, linearity and vs_mismatch on the extracted blocks in
+       ``make signoff``
+   * - P2
+     - VS does not hold through a long power-down. The eleven ground-switch
+       gate pull-downs leak 0.1 to 0.16 uA from VS at ff_hot, and clamping
+       the amplifier's first stage steps VS down through the Miller
+       capacitor, so after seconds VS is at 0 V.
+     - minor
+     - Wake-up is also run with VS starting at 0 V, and from a settled run
+       at code 86, where the ground switches carry the most.
+     - wakeup_512, wakeup_86 and wakeup_vs_zero at every corner
+   * - P3
+     - The power-down current is set by the switch drivers' off leakage,
+       not by the clamps, and the sequencer's leakage is not simulated in
+       d_cosim.
+     - minor
+     - The row runs at every corner, and the datasheet quotes the
+       sequencer's leakage from the flow's power report beside it.
+     - powerdown_current at every corner; leakage_na of the flow bench
+   * - P4
+     - During an AVDD ramp with EN low, VOUT depends on which clamp turns on
+       first. Once the output-device gate clamp conducts, the Miller
+       capacitor injects about 0.5 uA into VOUT, 40 to 47 mV across the
+       feedback network alone.
+     - minor
+     - An nfet_01v8_lvt pull-down on VOUT driven by the buffer's own
+       inverted enable, on before the clamp, and a clamp of at least a
+       tenth of the output device's W/L.
+     - powerup_vout at every corner, fs_cold included
+   * - R5
+     - signoff's resistance extraction of the ladder array stops with Magic
+       exiting -11. The "Cell flat boundary was redefined" lines before it
+       are warnings.
+     - minor
+     - The array is extracted with capacitance only. The layout script's
+       wiring table, checked within 1 Ohm, and the model's wiring term
+       stand in.
+     - the 'tool:' row ladder_array-wiring in ``signoff/pending``; the
+       wiring table of ``make layout``
+   * - R6
+     - The DNL stretch row was missed in 4 of 100 sign-off runs and in 7 of
+       200 long-sweep samples, worst 0.709 LSB at ff_hot, always at the 512
+       carry.
+     - minor
+     - The MSB leg, the MSB-1 leg and the rung from node 8 to TAP at four
+       times the area, two in series and two in parallel of the same
+       segment, in the common-centroid centre of the array.
+     - dnl_stretch over the 100 runs of ``make signoff``; the 200-sample
+       table of ``make sweep-dnl``

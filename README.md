@@ -29,6 +29,7 @@ sequencer steps the ladder through its ten carries for the production tester.
 | TRIM[6:0] | in | AVDD CMOS | Offset trim, offset binary, 64 is zero, about 0.3 LSB a step |
 | TEST_EN | in | AVDD CMOS | High runs the carry sequence, connects TAP to TEST_OUT and switches the trim currents off |
 | TCLK | in | AVDD CMOS | 250 kHz tester clock, used only in test mode |
+| EN | in | AVDD CMOS | High runs the macro. Low powers it down whatever TEST_EN does, so a reset value of 0 keeps it off |
 | IBIAS | in | 5 uA into the pin | Bias current from AVDD |
 | VREF | in | 1.2 V | Reference, low impedance |
 | AVDD, AVSS | supply | 1.62 V to 1.98 V | The only supply, also for the logic |
@@ -109,16 +110,15 @@ figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`.
 
-Set up a fresh clone with two commands, which install the Python packages and
-build the sequencer for d_cosim and the ladder array's GDS:
-
-    python3 -m pip install -r requirements.txt
-    make all
-
-Run the typical function bench and plot VOUT against code into
-`doc/figures/function_tt.png`:
+On a fresh clone, run the typical function bench and plot VOUT against code
+into `doc/figures/function_tt.png`, then run the tests:
 
     make sim-function
+    make test
+
+Each target installs the Python packages from `requirements.txt`, compiles the
+sequencer for d_cosim and draws every layout under `layout/` first, so nothing
+has to be set up by hand. `make all` does only those three steps.
 
 Run the typical benches behind the datasheet's figures and redraw them into
 `doc/figures/`:
@@ -129,14 +129,10 @@ Fill the datasheet's electrical characteristics from a sign-off run's values:
 
     python3 scripts/datasheet_table.py build/signoff/dac10/spec/values.csv build/signoff/ladder_array/spec/values.csv --config signoff/dac10.toml --config signoff/ladder_array.toml --command "make signoff" --commit $(git rev-parse --short HEAD)
 
-Draw the ladder array and print its wiring table (the GDS goes to
-`build/layout/ladder_array.gds`):
+Draw every block under `layout/` and print the ladder array's wiring table
+(the GDS files go to `build/layout/`):
 
     make layout
-
-Run the tests:
-
-    make test
 
 Run the whole sign-off, as CI does:
 
@@ -163,7 +159,7 @@ temperature and process ranges, outside CI. The tables go to
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file, with dac_core and dac10 above the leaf blocks |
-| layout/ | Magic Tcl script that draws the ladder array |
+| layout/ | Magic Tcl scripts, one a drawn block |
 | model/ | Error-and-noise model: the ladder's nodal equations, the buffer and trim, the rung metal over temperature, output noise, DNL and INL |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |

@@ -39,6 +39,7 @@ to a pin, so that a production tester can measure every carry on every die.
 | TRIM[6:0] | in | AVDD CMOS | Offset trim, offset binary, code 64 is zero |
 | TEST_EN | in | AVDD CMOS | High starts the carry sequence, connects the ladder tap to TEST_OUT and turns the trim currents off. Low resets the sequencer at once |
 | TCLK | in | AVDD CMOS | 250 kHz tester clock, used only in test mode |
+| EN | in | AVDD CMOS | High runs the macro. Low powers it down whatever TEST_EN does, so a reset value of 0 keeps the macro off |
 | IBIAS | in | 5 uA into the pin | Bias current, drawn from AVDD, constant over temperature |
 | VREF | in | 1.2 V | Reference from a low-impedance source |
 | AVDD | supply | 1.62 V to 1.98 V | The only supply, also for the logic |
@@ -71,6 +72,42 @@ a fast nfet and a slow pfet, and fs the reverse.
 | ff_hot | ff | 1.98 V | 85 C | low |
 | sf_cold | sf | 1.62 V | -40 C | typical |
 | fs_cold | fs | 1.62 V | -40 C | typical |
+
+## Modes
+
+EN and TEST_EN select one of three modes. EN takes priority, so a
+microcontroller whose reset value is 0 keeps the macro off until its software
+sets EN.
+
+| Mode | EN | TEST_EN | VOUT | TEST_OUT | Current from AVDD and VREF |
+|---|---|---|---|---|---|
+| Normal | high | low | VREF x CODE / 1024 | open | <!-- value supply_current typ -->277.5 uA<!-- end value --> at code 512, tt |
+| Test | high | high | follows the carry sequence | ladder tap | about the same as normal |
+| Power-down | low | any | pulled to AVSS | open | at most <!-- value powerdown_current max -->1 uA<!-- end value --> |
+
+In power-down the sequencer is held in reset and the ladder is driven to code
+0, the bias mirror turns every output current off, the buffer and trim DAC
+stop, and an NMOS pulls VOUT to AVSS. The replica loop's PMOS finger and
+divider are switched off, and its amplifier leaves the VS rail floating on its
+decoupling capacitor, so a short power-down keeps VS close to its operating
+point. The IBIAS source may stay on. Its 5 uA then flows into the bias diode
+and is not counted in the power-down current.
+
+| Power-down figure | Limit | Worst over the five corners | Source |
+|---|---|---|---|
+| AVDD and VREF current with EN low at code 512, IBIAS excluded | at most 1 uA | <!-- value powerdown_current worst -->not run<!-- end value --> | extracted |
+| Sequencer leakage at ff_100C_1v95, from the flow's power report (not in the figure above) | quoted | <!-- value sequencer_leakage typ -->not run<!-- end value --> | logic |
+| Wake-up after 100 us of power-down, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_512 worst -->not run<!-- end value --> | extracted |
+| Wake-up after 100 us of power-down, code 86, to 0.5 LSB | at most 10 us | <!-- value wakeup_86 worst -->not run<!-- end value --> | extracted |
+| Wake-up with VS starting at 0 V, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_vs_zero worst -->not run<!-- end value --> | extracted |
+| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF | at most 50 mV | <!-- value powerup_vout worst -->not run<!-- end value --> | extracted |
+
+The power-down current is mostly the off leakage of the eleven switch drivers.
+The sequencer is simulated in d_cosim, which has no supply current, so its
+leakage is quoted from the stock flow's power report on the routed sequencer
+and adds to the power-down current. Wake-up is counted from EN rising to VOUT
+within 0.5 LSB of its settled value. After a long power-down VS has leaked to
+0 V, and the wake-up with VS at 0 V covers that case.
 
 ## Transfer function
 
@@ -251,12 +288,20 @@ If your application is sensitive to this spike, filter VOUT or ignore it for
 
 ### Power-up
 
-After AVDD, VREF and IBIAS come up, the replica loop has to charge the VS
-decoupling capacitor before the ground switches match the VREF switches. Wait
-for the time below after the supplies and IBIAS are up, before you rely on the
-output's linearity.
+Hold EN low while AVDD comes up. VOUT then stays below
+<!-- value powerup_vout worst -->not run<!-- end value --> while AVDD ramps from 0 in 10 us
+with 10 pF on VOUT (powerup bench, every corner). With EN high during the ramp,
+VOUT is not held low and rises to about 0.3 V at tt before it follows the code
+(function bench), so keep any load that must not see this disconnected, or
+keep EN low, until AVDD is up.
 
-| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp | Figure |
+After AVDD, VREF and IBIAS are up and EN rises for the first time, the replica
+loop has to charge the VS decoupling capacitor before the ground switches
+match the VREF switches. Wait for the time below before you rely on the
+output's linearity. Code 512 barely depends on VS, so VOUT itself settles far
+sooner (the wake-up with VS at 0 V in the table of modes).
+
+| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp with EN high | Figure |
 |---|---|
 | tt | 49.4 us |
 | ss_cold | 19.6 us |
@@ -268,10 +313,6 @@ The figures come from the vs_loop bench (startup_settle_us) in the sign-off
 run behind the electrical characteristics (`make signoff`, the CI run at
 commit bf84030). The bench holds the replica loop, the eleven switch drivers
 and the extracted ladder array at code 512. ff_hot is the slowest corner.
-Note that
-VOUT is not held low during power-up. In the function bench's plot it rises to
-about 0.3 V during the 10 us supply ramp at tt before it follows the code, so
-keep any load that must not see this disconnected until AVDD is up.
 
 ## Noise
 
