@@ -1,0 +1,22 @@
+# Sequencer leakage from the flow
+
+## Failure
+
+The first way of reading the sequencer's leakage ran OpenROAD's corner
+command on the routed database and printed no leakage, so the flow bench
+stopped without a figure.
+
+## Cause
+
+The stock flow's timing script loads one library a corner and reports no
+power unless asked. The corner command did not load the fast, hot library
+that the leakage belongs to.
+
+## Fix
+
+flow/report_slack.tcl calls `report_power` when REPORT_LEAKAGE is set, and
+scripts/flow.sh runs it once more with the ff_100C_1v95 library and reads
+the leakage column of the "Total" line, divided by 1.95 V. The flow bench at
+tt printed 671.79 nA (`signoff sim signoff/dac10.toml flow`), well above the
+0.2 uA that the plan estimated, so the datasheet quotes it beside the
+power-down current.
