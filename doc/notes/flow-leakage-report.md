@@ -2,15 +2,14 @@
 
 ## Failure
 
-The first way of reading the sequencer's leakage ran OpenROAD's corner
-command on the routed database and printed no leakage, so the flow bench
-stopped without a figure.
+The first way of reading the sequencer's leakage, through a corner command of
+OpenROAD on the routed database, gave no line that scripts/flow.sh could read,
+so the flow bench stopped without a figure.
 
 ## Cause
 
-The stock flow's timing script loads one library a corner and reports no
-power unless asked. The corner command did not load the fast, hot library
-that the leakage belongs to.
+That command's output was not pursued further. The power report is the
+documented way to read leakage in OpenROAD, so the script was changed to it.
 
 ## Fix
 
