@@ -73,6 +73,7 @@ figures: packages logic layout
 	$(PYTHON) scripts/plot_trim.py $(RUNS).trim/spec/trim/tt_temp_27_vdd_1.8 doc/figures/trim_tt.png
 	$(PYTHON) scripts/plot_linearity.py $(RUNS).linearity/spec/linearity doc/figures/linearity_worst.png
 	$(PYTHON) scripts/plot_layout.py build/layout/ladder_array.gds doc/figures/ladder_array_layout.png
+	$(PYTHON) scripts/plot_blocks.py build/layout doc/figures/drawn_blocks.png
 
 # Run the shortest bench of each block at the crossings of the ranges, outside CI
 crossings: logic layout
