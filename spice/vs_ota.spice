@@ -2,6 +2,17 @@
 
 .subckt vs_ota INP INN OUT IB EN AVDD VSS
 
+* inverted enable
+* Long channels keep the off device's leakage in the picoamps at ff_hot.
+XP_ENB ENB EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN_ENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* power-down clamps
+* IB to AVDD turns the tail and the second-stage source off. X to VSS turns the
+* second-stage NMOS off, so VS floats on its capacitors.
+XP_OFF IB EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN_OFF X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * bias mirror, 2.5 uA units
 * Wide units keep the tail's saturation voltage near 0.1 V for the 1.62 V corners.
 XP_B IB IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -69,9 +80,22 @@ XP_7B OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58
 XP_7C OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XP_7D OUT IB AVDD AVDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* Miller capacitor, 10 pF
+* Miller capacitor, 8 x 1.25 pF
 * Crossover stays below 60 kHz at sf_cold, where the replica's feedback is largest.
-XC_C X OUT sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+XC_C0 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C1 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C2 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C3 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C4 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C5 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C6 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC_C7 XC OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Miller switch, open in power-down
+* The capacitor keeps X's run level while X is clamped, so VS does not step
+* down at power-down and X starts from its run level at wake-up. Its 400 ohm
+* adds to the zero's resistor, far above the loop's crossover.
+XN_CC X EN XC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VS decoupling, 8 x 1.8 pF
 XC_L0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -2,8 +2,14 @@
 
 .subckt vs_replica VREF VS VSS M HALF EN AVDD
 
+* inverted enable
+* Long channels keep the off device's leakage in the picoamps at ff_hot.
+XP_ENB ENB EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN_ENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
 * replica switch fingers, same devices as one finger of a ladder switch
-XP_REP A VSS VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
+* The PMOS gate rises to AVDD in power-down, which stops the 90 uA from VREF.
+XP_REP A ENB VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
 XN_REP B VS VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 
 * string halves of 6.6 kohm, 90 uA
@@ -69,9 +75,15 @@ XRDA_1 DA_1 DA_2 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDA_2 DA_2 DA_3 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDA_3 DA_3 DA_4 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDA_4 DA_4 DA_5 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
-XRDA_5 DA_5 HALF VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+XRDA_5 DA_5 DA_6 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 
-XRDB_0 HALF DB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
+* divider switches, one beside HALF in series with each half
+* Both sit at VREF/2 with the same current, so their on-resistances cancel in
+* the ratio. 300 ohm each, and a 3 ohm mismatch moves HALF by under 10 uV.
+XN_DA DA_6 EN HALF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XN_DB HALF EN DB_0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+XRDB_0 DB_0 DB_1 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_1 DB_1 DB_2 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_2 DB_2 DB_3 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_3 DB_3 DB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
