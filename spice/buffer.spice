@@ -65,6 +65,30 @@ XRF2 RF FB VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRG1 FB RG VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 XRG2 RG VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
 
+* power-down: inverted enable from AVDD
+* The lvt PMOS lets ENB follow AVDD early in a supply ramp with EN low, so the
+* output pull-down is on before the O1 clamp. It is 1 um long because at
+* 0.35 um it leaks 0.4 uA at ff_hot with EN high.
+XENP ENB EN AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* power-down: bias and mirror gates to AVDD
+XOFB IB EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOFM D1 EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* power-down: folding sinks off
+* Without it the lvt bias sources' leakage, mirrored eight times into the
+* sinks, draws about 40 nA from AVDD at ff_hot through the clamps and tail.
+XOFN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* power-down: output device gate clamp, a tenth of its W/L and more
+XOFO O1 EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+
+* power-down: VOUT pull-down, 1 uA below 10 mV at AVDD = 0.5 V
+* Once the clamp conducts, O1 follows AVDD and Cc injects about 0.5 uA into
+* VOUT, which this device must sink before the clamp turns on.
+XOFD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
+
 * estimated wire load
 CWOUT OUT VSS 50f
 CWFB FB VSS 20f
