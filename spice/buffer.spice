@@ -56,14 +56,31 @@ XP6 OUT O1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=120 l=0.35 as=17.4 ad=17.4 ps=124
 XN7 OUT VBO VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401 pd=401
 
 * Miller compensation, 3 pF for 6.7 V/us at 20 uA, 5 kOhm nulling resistor
+* Cc is four plates of 19.3 um, since the kit's MIM generator stops at 30 um.
 XRZ O1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 
 * feedback network, two 20 kOhm units each side
-XRF1 OUT RF VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
-XRF2 RF FB VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
-XRG1 FB RG VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
-XRG2 RG VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.3
+* Each unit is four 5 kOhm segments, the ladder's segment.
+XRF1A OUT RF1_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF1B RF1_1 RF1_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF1C RF1_2 RF1_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF1D RF1_3 RF VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF2A RF RF2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF2B RF2_1 RF2_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF2C RF2_2 RF2_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRF2D RF2_3 FB VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG1A FB RG1_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG1B RG1_1 RG1_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG1C RG1_2 RG1_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG1D RG1_3 RG VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG2A RG RG2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG2B RG2_1 RG2_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG2C RG2_2 RG2_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRG2D RG2_3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 
 * power-down: inverted enable from AVDD
 * The lvt PMOS lets ENB follow AVDD early in a supply ramp with EN low, so the
@@ -88,10 +105,5 @@ XOFO O1 EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=14 l=0.35 as=4.06 ad=4.06 ps=28.5
 * Once the clamp conducts, O1 follows AVDD and Cc injects about 0.5 uA into
 * VOUT, which this device must sink before the clamp turns on.
 XOFD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 as=17.4 ad=17.4 ps=120.58 pd=120.58
-
-* estimated wire load
-CWOUT OUT VSS 50f
-CWFB FB VSS 20f
-CWO1 O1 VSS 10f
 
 .ends buffer
