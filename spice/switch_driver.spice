@@ -3,9 +3,11 @@
 .subckt switch_driver D GP GN AVDD VS VSS
 
 * buffer the code input
+* The PMOS devices that are off at code 0 are hvt: a minimum-length pfet_01v8
+* leaks about 57 nA/um at ff and 85 C, which would set the power-down current.
 XP_IN1 DB D AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XN_IN1 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP_IN2 DI DB AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XP_IN2 DI DB AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XN_IN2 DI DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * request the NMOS on only once GP is high (NR = NOR of DI and PON)
@@ -13,7 +15,7 @@ XP_NR1 NR_X DI AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 XP_NR2 NR PON NR_X AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN_NR1 NR DI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XN_NR2 NR PON VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XP_NRB NRB NR AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP_NRB NRB NR AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XN_NRB NRB NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * drive the NMOS gate from the VS rail
@@ -38,7 +40,7 @@ XN_PX2 PX_X NOFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 
 * drive the PMOS gate from AVDD
 * The last stage drives ten 90 um gates, about 2 pF.
-XP_PB PXB PX AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP_PB PXB PX AVDD AVDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XN_PB PXB PX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP_GP GP PXB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XN_GP GP PXB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
