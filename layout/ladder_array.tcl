@@ -17,7 +17,7 @@ set segment_width 5.73
 set segment_length 86.99
 set column_pitch 6.21
 set row_gap 1.0
-set columns 66
+set columns 96
 set rows 4
 # Head metal of the generated segment, measured from its centre
 set head_inner 43.47
@@ -135,16 +135,25 @@ proc row_y {row} {
 
 # Floorplan: a unit is four segments in a U over two columns and both
 # active rows, so both of its ends sit at the bottom of row 1.
-# Slot s holds columns 2s+1 and 2s+2; columns 0 and 65 and rows 0 and 3
-# are dummies.
+# Slot s holds columns 2s+1 and 2s+2; the first and last columns and rows
+# 0 and 3 are dummies.
+# Legs 9 and 8 and rung 9 are built of quads: four units in a row, joined
+# at the bottom heads into two strings of two units in parallel. A quad
+# has the resistance of one unit and four times its area.
 set slots {
     legT.A legT.B leg0.A leg0.B rung1 leg1.A leg1.B rung2 leg2.A leg2.B
-    rung3 leg3.A leg3.B rung4 leg9.A leg8.A leg8.B leg9.B rung9 shunt
-    rung8 leg7.A leg7.B rung7 leg6.A leg6.B rung6 leg5.A leg5.B rung5
-    leg4.A leg4.B
+    rung3 leg3.A leg3.B rung4
+    leg9.A1 leg9.A2 leg9.A3 leg9.A4 leg8.A1 leg8.A2 leg8.A3 leg8.A4
+    rung9.1 rung9.2 rung9.3 rung9.4
+    leg8.B1 leg8.B2 leg8.B3 leg8.B4 leg9.B1 leg9.B2 leg9.B3 leg9.B4
+    shunt rung8 leg7.A leg7.B rung7 leg6.A leg6.B rung6 leg5.A leg5.B
+    rung5 leg4.A leg4.B
 }
-if {[llength $slots] != 32} {
-    error "floorplan has [llength $slots] units, expected 32"
+if {[llength $slots] != 47} {
+    error "floorplan has [llength $slots] units, expected 47"
+}
+if {$columns != 2 * [llength $slots] + 2} {
+    error "$columns columns do not hold [llength $slots] units and two dummies"
 }
 
 # End roles: each unit end is a column with a net and a role.
@@ -158,30 +167,60 @@ proc slot_of {unit} {
     return $index
 }
 
+# Quad columns c1 to c8: the outer ends c1 and c8, the centre end c4,
+# and bottom straps over c2-c3, c4-c5 and c6-c7
+proc quad_columns {quad} {
+    set s [slot_of ${quad}1]
+    for {set k 2} {$k <= 4} {incr k} {
+        if {[slot_of $quad$k] != $s + $k - 1} {
+            error "quad $quad is not in four neighbouring slots"
+        }
+    }
+    set result {}
+    for {set k 1} {$k <= 8} {incr k} {
+        lappend result [expr {2*$s + $k}]
+    }
+    return $result
+}
+
+# Quads: path, outer net and role, centre net and role, and for a rung
+# the node past its metal resistor
+set quads {
+    leg9.A leg9 J9 join S9 switch {}
+    leg9.B leg9 J9 join TAP node {}
+    leg8.A leg8 J8 join S8 switch {}
+    leg8.B leg8 J8 join N8 node {}
+    rung9. rung9 N8 start R9_M metal TAP
+}
+set quad_paths {leg9 leg8 rung9}
+
 set legs {T 0 1 2 3 4 5 6 7 8 9}
 set ends [dict create]
+set straps {}
+foreach {quad path outer outer_role centre centre_role to} $quads {
+    lassign [quad_columns $quad] c1 c2 c3 c4 c5 c6 c7 c8
+    foreach column [list $c1 $c8] {
+        dict set ends $column [list $outer $path $outer_role]
+    }
+    dict set ends $c4 [list $centre $path $centre_role $to]
+    foreach column [list $c2 $c3 $c5 $c6 $c7] {
+        dict set ends $column [list {} $path strap]
+    }
+    lappend straps [list $c2 $c3] [list $c4 $c5] [list $c6 $c7]
+}
 foreach bit $legs {
+    if {"leg$bit" in $quad_paths} {
+        continue
+    }
     set a [slot_of leg$bit.A]
     set b [slot_of leg$bit.B]
-    if {$bit eq "T"} {set node N0} elseif {$bit == 9} {set node TAP} else {set node N$bit}
+    set node [expr {$bit eq "T" ? "N0" : "N$bit"}]
     if {$bit in {T 0 1 2 3}} {
         # node end left, switch end right
         set node_col [expr {2*$a + 1}]
         set join_a [expr {2*$a + 2}]
         set join_b [expr {2*$b + 1}]
         set switch_col [expr {2*$b + 2}]
-    } elseif {$bit == 9} {
-        # outer halves, switch end left
-        set switch_col [expr {2*$a + 1}]
-        set join_a [expr {2*$a + 2}]
-        set join_b [expr {2*$b + 1}]
-        set node_col [expr {2*$b + 2}]
-    } elseif {$bit == 8} {
-        # inner halves, switch end right
-        set switch_col [expr {2*$b + 2}]
-        set join_a [expr {2*$b + 1}]
-        set join_b [expr {2*$a + 2}]
-        set node_col [expr {2*$a + 1}]
     } else {
         # switch end left, node end right
         set switch_col [expr {2*$a + 1}]
@@ -196,10 +235,10 @@ foreach bit $legs {
 }
 
 # Rungs run from the lower node to the metal resistor end
-for {set k 1} {$k <= 9} {incr k} {
+for {set k 1} {$k <= 8} {incr k} {
     set s [slot_of rung$k]
     set from [expr {$k == 1 ? "N0" : "N[expr {$k - 1}]"}]
-    set to [expr {$k == 9 ? "TAP" : "N$k"}]
+    set to N$k
     if {$s < 14} {
         set start_col [expr {2*$s + 1}]
         set metal_col [expr {2*$s + 2}]
@@ -213,9 +252,28 @@ for {set k 1} {$k <= 9} {incr k} {
 set s [slot_of shunt]
 dict set ends [expr {2*$s + 1}] [list TAP shunt start]
 dict set ends [expr {2*$s + 2}] [list VSS shunt ground]
-if {[dict size $ends] != 64} {
-    error "[dict size $ends] unit ends assigned, expected 64"
+if {[dict size $ends] != 2 * [llength $slots]} {
+    error "[dict size $ends] unit ends assigned, expected [expr {2 * [llength $slots]}]"
 }
+
+# Check that the quad paths share their centroid
+set centroids {}
+foreach path $quad_paths {
+    set sum 0.0
+    set count 0
+    dict for {column end} $ends {
+        if {[lindex $end 1] eq $path} {
+            set sum [expr {$sum + $column}]
+            incr count
+        }
+    }
+    lappend centroids [expr {$sum / $count}]
+}
+if {[tcl::mathfunc::max {*}$centroids] - [tcl::mathfunc::min {*}$centroids] > 1e-9} {
+    error "legs 9 and 8 and rung 9 have centroids at columns $centroids"
+}
+puts [format "legs 9 and 8 and rung 9 centred on column %.1f, the array on column %.1f" \
+    [lindex $centroids 0] [expr {($columns - 1) / 2.0}]]
 
 # Segments
 for {set row 0} {$row < $rows} {incr row} {
@@ -229,7 +287,8 @@ set y1 [row_y 1]
 set y2 [row_y 2]
 set middle_ohms [expr {[dict get $sheet metal1] * ($row_pitch - $head_inner - $head_outer) \
     / (2 * $head_half)}]
-for {set column 1} {$column <= 64} {incr column} {
+set last_column [expr {$columns - 1}]
+for {set column 1} {$column < $last_column} {incr column} {
     set x [column_x $column]
     rect metal1 [expr {$x - $head_half}] [expr {$y1 + $head_inner}] \
         [expr {$x + $head_half}] [expr {$y2 - $head_inner}]
@@ -238,7 +297,7 @@ set head_height [expr {$head_outer - $head_inner}]
 set top_ohms [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $sheet metal2]) \
     * $column_pitch / $head_height}]
 set top_via [expr {[via_ohms via1 [expr {2*$stub_half - 0.1}] [expr {$head_height - 0.2}]] / 2.0}]
-for {set s 0} {$s < 32} {incr s} {
+for {set s 0} {$s < [llength $slots]} {incr s} {
     set xa [column_x [expr {2*$s + 1}]]
     set xb [column_x [expr {2*$s + 2}]]
     rect metal1 [expr {$xa - $head_half}] [expr {$y2 + $head_inner}] \
@@ -252,11 +311,26 @@ for {set s 0} {$s < 32} {incr s} {
 }
 set unit_ohms [expr {2*$middle_ohms + $top_ohms + 2*$top_via}]
 
+# Quad straps over the bottom heads of row 1, drawn as the top jumpers
+set strap_ohms [expr {$top_ohms + 2*$top_via}]
+foreach pair $straps {
+    set xa [column_x [lindex $pair 0]]
+    set xb [column_x [lindex $pair 1]]
+    rect metal1 [expr {$xa - $head_half}] [expr {$y1 - $head_outer}] \
+        [expr {$xb + $head_half}] [expr {$y1 - $head_inner}]
+    rect metal2 [expr {$xa - $stub_half}] [expr {$y1 - $head_outer}] \
+        [expr {$xb + $stub_half}] [expr {$y1 - $head_inner}]
+    foreach x [list $xa $xb] {
+        rect via1 [expr {$x - $stub_half + 0.05}] [expr {$y1 - $head_outer + 0.1}] \
+            [expr {$x + $stub_half - 0.05}] [expr {$y1 - $head_inner - 0.1}]
+    }
+}
+
 # Dummy ring, each segment shorted by a strap and tied to VSS
 set y0 [row_y 0]
 set y3 [row_y 3]
 set left [expr {[column_x 0] - $head_half}]
-set right [expr {[column_x 65] + $head_half}]
+set right [expr {[column_x $last_column] + $head_half}]
 rect metal1 $left [expr {$y0 - $head_outer}] $right [expr {$y0 - $head_inner}]
 rect metal1 $left [expr {$y3 + $head_inner}] $right [expr {$y3 + $head_outer}]
 for {set column 0} {$column < $columns} {incr column} {
@@ -266,7 +340,7 @@ for {set column 0} {$column < $columns} {incr column} {
         rect metal1 [expr {$x - 1.0}] [expr {$y - $head_outer}] [expr {$x + 1.0}] [expr {$y + $head_outer}]
     }
 }
-foreach column {0 65} {
+foreach column [list 0 $last_column] {
     set x [column_x $column]
     rect metal1 [expr {$x - 1.0}] [expr {$y0 - $head_outer}] [expr {$x + 1.0}] [expr {$y3 + $head_outer}]
 }
@@ -287,11 +361,11 @@ dict for {column end} $ends {
     lassign $end net path role to
     if {$role eq "metal"} {
         dict lappend members $to [list $column $path metal]
-    } elseif {$role ne "switch"} {
+    } elseif {$role ni {switch strap}} {
         dict lappend members $net [list $column $path $role]
     }
 }
-foreach column {0 65} {
+foreach column [list 0 $last_column] {
     dict lappend members VSS [list $column ring ground]
 }
 
@@ -300,9 +374,11 @@ set bus_width [dict create]
 dict for {net list} $members {
     dict set bus_width $net 4.0
 }
-dict set bus_width N4 16.0
+dict set bus_width N4 32.0
 dict set bus_width N8 8.0
 dict set bus_width TAP 8.0
+dict set bus_width J9 12.0
+dict set bus_width J8 8.0
 set extents [dict create]
 dict for {net list} $members {
     set xs {}
@@ -427,7 +503,8 @@ foreach net [dict keys $extents] {
         [expr {$net in {TAP VSS}}]
 }
 
-# Join buses: the piece between the two ends counts in the leg
+# Join buses: the piece between the two ends counts in the leg. A quad
+# leg's join has two ends on each side, which share the current.
 dict for {net list} $members {
     if {![string match J* $net]} {
         continue
@@ -436,7 +513,13 @@ dict for {net list} $members {
     foreach member $list {
         lappend xs [column_x [lindex $member 0]]
     }
-    set length [expr {abs([lindex $xs 0] - [lindex $xs 1])}]
+    set xs [lsort -real $xs]
+    if {[llength $xs] == 2} {
+        set length [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    } else {
+        lassign $xs a1 a2 b1 b2
+        set length [expr {($a2 - $a1)/4.0 + ($b1 - $a2) + ($b2 - $b1)/4.0}]
+    }
     add_ohms [lindex $list 0 1] [expr {[dict get $sheet metal5] * $length / [dict get $bus_width $net]}]
 }
 
@@ -452,11 +535,15 @@ set nmos_y [expr {$pmos_y - $pmos_half_y - 6.0 - $nmos_half_y}]
 set nmos_drain_bar [list [expr {$nmos_y + $nmos_half_y + 0.5}] [expr {$nmos_y + $nmos_half_y + 2.5}]]
 set vss_rail [list [expr {$nmos_y - $nmos_half_y - 2.5}] [expr {$nmos_y - $nmos_half_y - 0.5}]]
 set rail_left [expr {[column_x 0] - $stub_half - 3.0}]
-set rail_right [expr {[column_x 65] + $stub_half + 3.0}]
+set rail_right [expr {[column_x $last_column] + $stub_half + 3.0}]
 
 # Unit end stubs
+set end_ohms [dict create]
 dict for {column end} $ends {
     lassign $end net path role to
+    if {$role eq "strap"} {
+        continue
+    }
     set x [column_x $column]
     set ohms [head_via $x]
     if {$role eq "metal"} {
@@ -494,9 +581,15 @@ dict for {column end} $ends {
         set ohms [expr {$ohms + [stub_ohms [expr {$head_middle - [track_middle $bus]}]]}]
         set ohms [expr {$ohms + [track_via $x $bus] + [bus_ohms $bus $x]}]
     }
-    add_ohms $path $ohms
+    dict set end_ohms $column $ohms
+    if {$path ni $quad_paths} {
+        add_ohms $path $ohms
+    }
 }
 foreach path [dict keys $wiring] {
+    if {$path in $quad_paths} {
+        continue
+    }
     if {[string match leg* $path]} {
         add_ohms $path [expr {2 * $unit_ohms}]
     } else {
@@ -504,8 +597,20 @@ foreach path [dict keys $wiring] {
     }
 }
 
+# Quads: two strings of two units from the outer ends meet at c4, the
+# second through the centre strap
+proc parallel {a b} {
+    return [expr {$a * $b / ($a + $b)}]
+}
+foreach {quad path outer outer_role centre centre_role to} $quads {
+    lassign [quad_columns $quad] c1 c2 c3 c4 c5 c6 c7 c8
+    set first [expr {[dict get $end_ohms $c1] + 2*$unit_ohms + $strap_ohms}]
+    set second [expr {[dict get $end_ohms $c8] + 2*$unit_ohms + 2*$strap_ohms}]
+    add_ohms $path [expr {[parallel $first $second] + [dict get $end_ohms $c4]}]
+}
+
 # Ring ties: the dummy columns down to the VSS bus and on to the VSS rail
-foreach column {0 65} {
+foreach column [list 0 $last_column] {
     set x [column_x $column]
     set bar_top [expr {$y0 - $head_inner}]
     set bar_bottom [expr {$y0 - $head_outer}]

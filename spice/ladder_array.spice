@@ -5,6 +5,9 @@
 * Resistors are 5.73 um res_high_po, four 5 kohm segments to the 20 kohm unit.
 * PMOS fingers of 90 um keep Ron under 2R/2500 at sf_cold, where the pfet is weakest.
 * NMOS fingers of 27 um (0.3 of the PMOS width) put VS near 1 V at tt.
+* Legs 9 and 8 and the rung from N8 to TAP set the 512 carry. Each of their
+* 20 kohm halves is two strings of eight segments in parallel, the same
+* resistance at four times the area, which halves its mismatch.
 
 * bit 0 leg
 XRL0_0 N0 L0_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
@@ -254,15 +257,41 @@ XN7_7 S7 GN7 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.5
 XN7_8 S7 GN7 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 XN7_9 S7 GN7 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 
-* bit 8 leg
-XRL8_0 N8 L8_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_1 L8_1 L8_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_2 L8_2 L8_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_3 L8_3 L8_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_4 L8_4 L8_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_5 L8_5 L8_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_6 L8_6 L8_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL8_7 L8_7 S8 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+* bit 8 leg, each half two strings of eight in parallel
+* node half
+XRL8A_0 N8 L8A_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_1 L8A_1 L8A_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_2 L8A_2 L8A_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_3 L8A_3 L8A_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_4 L8A_4 L8A_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_5 L8A_5 L8A_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_6 L8A_6 L8A_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8A_7 L8A_7 J8 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_0 N8 L8B_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_1 L8B_1 L8B_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_2 L8B_2 L8B_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_3 L8B_3 L8B_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_4 L8B_4 L8B_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_5 L8B_5 L8B_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_6 L8B_6 L8B_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8B_7 L8B_7 J8 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+* switch half
+XRL8C_0 J8 L8C_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_1 L8C_1 L8C_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_2 L8C_2 L8C_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_3 L8C_3 L8C_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_4 L8C_4 L8C_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_5 L8C_5 L8C_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_6 L8C_6 L8C_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8C_7 L8C_7 S8 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_0 J8 L8D_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_1 L8D_1 L8D_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_2 L8D_2 L8D_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_3 L8D_3 L8D_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_4 L8D_4 L8D_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_5 L8D_5 L8D_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_6 L8D_6 L8D_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL8D_7 L8D_7 S8 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 * switch 8, ten fingers each side
 XP8_0 S8 GP8 VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
 XP8_1 S8 GP8 VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
@@ -285,15 +314,41 @@ XN8_7 S8 GN8 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.5
 XN8_8 S8 GN8 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 XN8_9 S8 GN8 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=0.15 as=7.83 ad=7.83 ps=54.58 pd=54.58
 
-* bit 9 leg
-XRL9_0 TAP L9_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_1 L9_1 L9_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_2 L9_2 L9_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_3 L9_3 L9_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_4 L9_4 L9_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_5 L9_5 L9_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_6 L9_6 L9_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRL9_7 L9_7 S9 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+* bit 9 leg, each half two strings of eight in parallel
+* node half
+XRL9A_0 TAP L9A_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_1 L9A_1 L9A_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_2 L9A_2 L9A_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_3 L9A_3 L9A_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_4 L9A_4 L9A_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_5 L9A_5 L9A_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_6 L9A_6 L9A_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9A_7 L9A_7 J9 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_0 TAP L9B_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_1 L9B_1 L9B_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_2 L9B_2 L9B_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_3 L9B_3 L9B_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_4 L9B_4 L9B_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_5 L9B_5 L9B_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_6 L9B_6 L9B_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9B_7 L9B_7 J9 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+* switch half
+XRL9C_0 J9 L9C_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_1 L9C_1 L9C_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_2 L9C_2 L9C_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_3 L9C_3 L9C_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_4 L9C_4 L9C_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_5 L9C_5 L9C_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_6 L9C_6 L9C_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9C_7 L9C_7 S9 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_0 J9 L9D_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_1 L9D_1 L9D_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_2 L9D_2 L9D_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_3 L9D_3 L9D_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_4 L9D_4 L9D_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_5 L9D_5 L9D_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_6 L9D_6 L9D_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRL9D_7 L9D_7 S9 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 * switch 9, ten fingers each side
 XP9_0 S9 GP9 VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
 XP9_1 S9 GP9 VREF VREF sky130_fd_pr__pfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.58 pd=180.58
@@ -411,11 +466,23 @@ XRR8_3 R8_3 R8_M VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 * half the nominal switch resistance (3.9 ohm, 31.5 squares)
 RM8 R8_M N8 sky130_fd_pr__res_generic_m1 w=0.4 l=12.6
 
-* rung N8 to TAP
-XRR9_0 N8 R9_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRR9_1 R9_1 R9_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRR9_2 R9_2 R9_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
-XRR9_3 R9_3 R9_M VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+* rung N8 to TAP, two strings of eight in parallel
+XRR9A_0 N8 R9A_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_1 R9A_1 R9A_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_2 R9A_2 R9A_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_3 R9A_3 R9A_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_4 R9A_4 R9A_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_5 R9A_5 R9A_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_6 R9A_6 R9A_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9A_7 R9A_7 R9_M VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_0 N8 R9B_1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_1 R9B_1 R9B_2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_2 R9B_2 R9B_3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_3 R9B_3 R9B_4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_4 R9B_4 R9B_5 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_5 R9B_5 R9B_6 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_6 R9B_6 R9B_7 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRR9B_7 R9B_7 R9_M VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 * half the nominal switch resistance (3.9 ohm, 31.5 squares)
 RM9 R9_M TAP sky130_fd_pr__res_generic_m1 w=0.4 l=12.6
 

@@ -37,13 +37,13 @@ def test_drawn_array_passes(tmp_path):
     assert order == PATHS
     for k in range(1, 10):
         assert abs(wiring[f"rung{k}"] - wiring[f"leg{k}"] / 2) <= 1.0
-    # a leg is four unit-end stubs and a rung two, so a leg is near twice a rung
+    # a leg is two units in series and a rung one, so a leg is near twice a rung
     for k in range(1, 10):
         assert 1.5 < wiring[f"leg{k}"] / wiring[f"rung{k}"] < 2.5
 
 
 def test_narrow_node_bus_fails(tmp_path):
-    # a bus of the least metal5 width on N8 puts about 0.9 ohm more into rung 8
+    # a bus of the least metal5 width on N8 puts about 1.4 ohm more into rung 8
     text = SCRIPT.read_text().replace("dict set bus_width N8 8.0", "dict set bus_width N8 1.6")
     assert text != SCRIPT.read_text()
     result = run_layout(tmp_path, text)
@@ -57,6 +57,6 @@ def test_incomplete_floorplan_writes_nothing(tmp_path):
     text = SCRIPT.read_text().replace(" leg4.A leg4.B\n", " leg4.A\n", 1)
     assert text != SCRIPT.read_text()
     result = run_layout(tmp_path, text)
-    assert "expected 32" in result.stdout + result.stderr
+    assert "expected 47" in result.stdout + result.stderr
     assert not (tmp_path / "build" / "layout" / "ladder_array.gds").exists()
     assert not (tmp_path / "build" / "layout" / "ladder_wiring.csv").exists()
