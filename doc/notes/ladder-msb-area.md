@@ -2,12 +2,16 @@
 
 ## Failure
 
-The stretch row for DNL (±0.5 LSB) is missed in one sample. On the extracted array, sample 16 gives +0.550 LSB at tt and +0.515 LSB at ss_cold, both at the 512 carry, and +0.483 LSB at sf_cold (`signoff sim signoff/dac10.toml linearity --corner C`, model with parameters solved from the extracted array, 20 samples). The binding row (±0.9 LSB) holds in every sample.
+The stretch row for DNL (±0.5 LSB) was missed in 4 of 100 sign-off runs and in 7 of the 200 samples of the long sweep at ff_hot (`make sweep-dnl`), worst 0.709 LSB in sample 127, every time at the 512 carry. The binding row (±0.9 LSB) held in every sample.
 
 ## Cause
 
-The 512 carry compares the MSB leg with the whole ladder below it, so the resistor mismatch of the MSB leg and its neighbours dominates. With four-segment units its sigma is about 0.21 LSB, and the worst of 20 samples passes 0.5 LSB about half the time. The draws also move with the netlist, since every added device takes its own mismatch draw. The first replica loop's schematic gave 0.873 LSB at sf_cold (sample 4), the new replica loop's schematic 0.309 LSB, and the extracted array 0.550 LSB.
+The 512 carry compares the MSB leg with the whole ladder below it through the rung from N8 to TAP, so the mismatch of leg 9, leg 8 and rung 9 sets it. The nodal Monte Carlo of the dac10 architecture (section "Larger MSB legs") with the sign-off models' body mismatch (0.0206/√(W·L)) puts the sigma of the carry at about 0.22 LSB with units of four segments, and the worst of 20 samples above 0.5 LSB in 29 % of 20-sample runs. The draws also move with the netlist, since every added device takes its own mismatch draw.
 
-## Decision
+## Fix
 
-The MSB legs keep the unit area, and the stretch row stays a printed miss. Series-parallel units would halve the sigma of the MSB and MSB-1 legs, but they take four times the resistor area in each (twelve more units, about 37 % more resistor area), and they would have to be placed in the common-centroid block at the array centre. The stretch row gates nothing, and the binding row keeps 0.35 LSB of margin in the worst sample.
+Legs 9 and 8 and rung 9 are built at four times the area. Each of their 20 kΩ halves is two strings of eight segments in parallel, which keeps the resistance, and halves the body and head mismatch. The same Monte Carlo gives a median worst-of-20 DNL of 0.23 LSB with all three enlarged, and leaves 2.5 % of 20-sample runs above 0.5 LSB when the rung keeps its unit area. The 60 added segments and 60 more dummies widen the array from 66 to 96 columns, all in the common-centroid block, and the array grows from 415 µm by 497 µm to 601 µm by 531 µm (Ladder array layout has the floorplan).
+
+## Result
+
+The long sweep (`make sweep-dnl SWEEP_JOBS=2`, 200 samples at ff_hot on the extracted array) now gives a worst DNL of 0.350 LSB (sample 166, at the 512 carry), a median of 0.112 LSB and no sample over 0.5 LSB. The table is `doc/sweeps/linearity_ff_hot_200.md`.
