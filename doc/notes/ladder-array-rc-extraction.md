@@ -10,4 +10,4 @@ The sign-off extracts the array with capacitance only, and its resistance extrac
 
 ## Fix
 
-None in the transistor benches yet, and the item stands in `signoff/pending` as a tool fault. The layout script prints every path's wiring and fails the build when a rung is more than 1 ohm from half its leg. The linearity bench takes that table (`--wiring build/layout/ladder_wiring.csv`), adds it to the legs and rungs it solves from the extracted array, and prints the shift it makes in the 512 carry. At tt that shift is +0.0011 LSB (`signoff sim signoff/dac10.toml linearity --corner tt`, extracted array, model), small against the ±0.2 LSB of switch_error.
+None in the transistor benches yet, and the item stands in `signoff/pending` as a tool fault. The layout script prints every path's wiring and fails the build when a rung is more than 1 ohm from half its leg. The linearity bench takes that table (`--wiring build/layout/ladder_wiring.csv`), adds it to the legs and rungs it solves from the extracted array, and prints the shift it makes in the 512 carry. At tt that shift is +0.0046 LSB with the MSB quads (`signoff sim signoff/dac10.toml linearity --corner tt --samples 20`, extracted array, model, mismatch off), small against the ±0.2 LSB of switch_error. It was +0.0011 LSB before the quads, whose longer join and node buses leave rung 9 0.28 Ω and rung 8 0.50 Ω above half their legs.

@@ -15,3 +15,15 @@ Legs 9 and 8 and rung 9 are built at four times the area. Each of their 20 kΩ h
 ## Result
 
 The long sweep (`make sweep-dnl SWEEP_JOBS=2`, 200 samples at ff_hot on the extracted array) now gives a worst DNL of 0.350 LSB (sample 166, at the 512 carry), a median of 0.112 LSB and no sample over 0.5 LSB. The table is `doc/sweeps/linearity_ff_hot_200.md`.
+
+The 20-sample runs (`signoff sim signoff/dac10.toml linearity --corner CORNER --samples 20 -j 2`) give these worst figures, against 0.563 LSB of DNL (ff_hot sample 16) before the quads.
+
+| Corner | DNL (LSB) | Sample | INL (LSB) | DNL with mismatch off (LSB) |
+|---|---|---|---|---|
+| tt | 0.193 | 7 | 0.158 | 0.033 |
+| ss_cold | 0.221 | 16 | 0.149 | 0.028 |
+| ff_hot | 0.208 | 7 | 0.164 | 0.044 |
+| sf_cold | 0.255 | 16 | 0.169 | 0.043 |
+| fs_cold | 0.199 | 16 | 0.157 | 0.032 |
+
+The rows without mismatch did not move. The function bench at tt gives error_lsb = 0.638 LSB and the carry bench at tt switch_error_lsb = 0.0227 LSB, the same to five digits as on the array before the quads.
