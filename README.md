@@ -87,7 +87,7 @@ ff_hot, the slowest corner (vs_loop bench, extracted array). The wiring
 resistances of the drawn array are printed by `make layout`. The transistor
 benches cannot see them, since the array is extracted with capacitance only,
 and the linearity bench adds them in the model, where they move the 512 carry
-by +0.0011 LSB. The shortest bench of each block was also run at six crossings
+by +0.0046 LSB at tt. The shortest bench of each block was also run at six crossings
 of the ranges outside CI, and every row held there (`doc/crossings.md`).
 
 The function bench at typical gives the plot below.
