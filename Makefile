@@ -84,12 +84,26 @@ test: packages logic layout
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off on every configuration
-# Every configuration runs even after one fails, and the target fails at the end.
+# The configurations run side by side, since the drawn blocks' checks are
+# mostly single-threaded, and each one's output is printed whole once all
+# have ended. Every configuration runs even after one fails, and the target
+# fails at the end.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: packages logic layout
+	rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in $(SIGNOFF_LOGS)/$$name.log"; \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	wait
 	status=0; \
 	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  code=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$code" = 0 ] || { echo "signoff run $$config ended with status $$code"; status=1; }; \
 	done; \
 	exit $$status
 

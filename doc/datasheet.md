@@ -205,8 +205,12 @@ The plot shows the worst of the 105 linearity runs of that sign-off run
 (`make signoff`, the CI run at commit bf84030), drawn by
 scripts/plot_linearity.py. In this sample the 511 to 512 carry sets both the
 DNL and the INL. A longer run of 200 mismatch samples at ff_hot on the model
-gave a worst DNL of 0.709 LSB and a worst INL of 0.398 LSB
-(`make sweep-dnl`, whose table is committed with the long sweeps).
+gave a worst DNL of 0.350 LSB and a worst INL of 0.225 LSB, with no sample
+over 0.5 LSB (`make sweep-dnl` on the array of commit adf2b14, extracted,
+whose table is committed with the long sweeps). The MSB leg, the MSB-1 leg
+and the rung from node 8 to TAP are drawn at four times the area of the other
+legs, which halves their mismatch, because these three resistors set the 511
+to 512 carry. With unit legs the same sweep gave 0.709 LSB.
 
 The model agrees with the transistors on INL at 17 sampled codes within
 <!-- value model_agreement max -->0.03717 LSB<!-- end value -->
