@@ -90,14 +90,14 @@ test: packages logic layout
 # fails at the end.
 SIGNOFF_LOGS := build/signoff-logs
 signoff: packages logic layout
-	rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
-	for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config, log in $(SIGNOFF_LOGS)/$$name.log"; \
 	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
 	wait
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
