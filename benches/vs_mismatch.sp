@@ -83,6 +83,21 @@ XRC_44 copy_4 0 0 sky130_fd_pr__res_high_po w=5.73 l=114.87
 set num_threads=1
 save avdd vs vso m half vref xrep.a xrep.b vi#branch vhalf#branch
 op
+
+* stop when the replica's inner nets are not there, as in an unlabelled layout
+let probe_a = 0
+let probe_b = 0
+let probe_a = length(v(xrep.a))
+let probe_b = length(v(xrep.b))
+if probe_a = 0
+  echo "error: replica net xrep.a is missing"
+  quit 1
+end
+if probe_b = 0
+  echo "error: replica net xrep.b is missing"
+  quit 1
+end
+
 let vs_v = v(vs)
 let vs_headroom_v = v(avdd) - v(vs)
 echo "operating point: M $&v(m) V, HALF $&v(half) V, VS $&v(vs) V"

@@ -90,8 +90,4 @@ XRDB_3 DB_3 DB_4 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_4 DB_4 DB_5 VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 XRDB_5 DB_5 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=351.82
 
-* estimated wire loads
-CW_M M VSS 40f
-CW_HALF HALF VSS 20f
-
 .ends vs_replica
