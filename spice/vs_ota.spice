@@ -107,8 +107,4 @@ XC_L5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_L6 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_L7 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated wire loads
-CW_OUT OUT VSS 100f
-CW_X X VSS 20f
-
 .ends vs_ota

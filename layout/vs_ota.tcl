@@ -1,0 +1,485 @@
+# VS loop amplifier
+
+# Geometry in um
+set finger_space 0.33
+set device_gap 6.0
+set track_space 0.8
+set out_dir build/layout
+file mkdir $out_dir
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
+        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+proc place {cell x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+proc mark {name layer x1 y1 x2 y2 {is_port 0}} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c $layer
+    if {$is_port} {
+        port make
+    }
+    select clear
+}
+
+proc outline {cell} {
+    place $cell 0 0
+    set size [box size]
+    delete
+    select clear
+    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+}
+
+# Devices: type, finger width, length, fingers, and whether the ring gets
+# metal on its left side for a body tap
+# Parallel units of the netlist are drawn as one device of their total width.
+set sizes [dict create \
+    pair {pfet_01v8_lvt 60 12.5 2 1} \
+    pair_dummy {pfet_01v8_lvt 60 12.5 1 1} \
+    load {nfet_01v8_lvt 32 20 1 0} \
+    second {nfet_01v8_lvt 16 20 2 0} \
+    mirror_diode {pfet_01v8 40 2 1 0} \
+    mirror_tail {pfet_01v8 40 2 2 0} \
+    mirror_out {pfet_01v8 40 2 4 0} \
+    pinv {pfet_01v8 1 1 1 0} \
+    ninv {nfet_01v8 0.5 1 1 0} \
+    poff {pfet_01v8 1 1 1 0} \
+    nclamp {nfet_01v8 1 1 1 0} \
+    nswitch {nfet_01v8 2 0.15 1 0} \
+    decouple {cap 30 30} \
+    miller {cap 25 25}]
+
+cellname create vs_ota
+load vs_ota
+snap internal
+
+set cells [dict create]
+set outlines [dict create]
+dict for {key size} $sizes {
+    lassign $size type w l nf ring_metal
+    if {$type eq "cap"} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    } else {
+        set via_left [expr {$ring_metal ? 100 : 0}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf $nf guard 1 topc 1 botc 1 viagl $via_left viagr 0 viagt 0 viagb 0]
+    }
+    dict set cells $key $cell
+    dict set outlines $key [outline $cell]
+}
+
+# Rows, bottom to top: key, nets per stripe, gate, body (tie to the first
+# stripe, a ring tap to AVDD, or the substrate), and the side each net
+# leaves on (1 up, -1 down)
+# The pair and the loads are in common centroid, A B B A A B B A, with
+# dummies at the ends of the pair.
+set rows {
+    {
+        {ninv {VSS ENB} EN tie {VSS -1 ENB 1} 1}
+        {nclamp {VSS X} ENB tie {VSS -1 X 1} 1}
+        {nswitch {XC X} EN sub {XC -1 X 1} 1}
+        {load {VSS N3_3} Y tie {VSS -1 N3_3 1} 1}
+        {load {VSS N4_3} Y tie {VSS -1 N4_3 1} 1}
+        {load {N4_2 N4_3} Y sub {N4_3 -1 N4_2 1} 1}
+        {load {N3_2 N3_3} Y sub {N3_3 -1 N3_2 1} 1}
+        {load {N3_1 N3_2} Y sub {N3_2 -1 N3_1 1} 1}
+        {load {N4_1 N4_2} Y sub {N4_2 -1 N4_1 1} 1}
+        {load {X N4_1} Y sub {N4_1 -1 X 1} 1}
+        {load {Y N3_1} Y sub {N3_1 -1 Y 1} 1}
+        {second {VSS OUT VSS} X tie {VSS -1 OUT 1} 1}
+    }
+    {
+        {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
+        {pair {P X P} INP tap {P 1 X -1} 1}
+        {pair {P Y P} INN tap {P 1 Y -1} 1}
+        {pair {P Y P} INN tap {P 1 Y -1} 1}
+        {pair {P X P} INP tap {P 1 X -1} 1}
+        {pair {P X P} INP tap {P 1 X -1} 1}
+        {pair {P Y P} INN tap {P 1 Y -1} 1}
+        {pair {P Y P} INN tap {P 1 Y -1} 1}
+        {pair {P X P} INP tap {P 1 X -1} 1}
+        {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
+    }
+    {
+        {pinv {AVDD ENB} EN tie {AVDD 1 ENB -1} -1}
+        {poff {AVDD IB} EN tie {AVDD 1 IB -1} -1}
+        {mirror_diode {AVDD IB} IB tie {AVDD 1 IB -1} -1}
+        {mirror_tail {AVDD P AVDD} IB tie {AVDD 1 P -1} -1}
+        {mirror_out {AVDD OUT AVDD OUT AVDD} IB tie {AVDD 1 OUT -1} -1}
+    }
+}
+
+# Capacitor columns: key, count, bottom-plate net, top-plate net
+# The generated capacitor brings its bottom plate up to metal4 along its
+# right edge, so the top plate leaves to the left and the bottom to the
+# right, and the two columns share the OUT riser between them.
+set capacitors {
+    miller 8 OUT XC
+    decouple 8 VSS OUT
+}
+
+# Pass 1: x placement and the pins each channel gets
+# A pin is {net x from_y row side kind}; from_y is filled in pass 2.
+set row_pins {}
+set row_devices {}
+set right_edge 0.0
+foreach row $rows {
+    set x 10.0
+    set placed {}
+    foreach device $row {
+        lassign $device key nets gate body sides gate_side
+        lassign [dict get $sizes $key] type w l nf
+        lassign [dict get $outlines $key] outline_x outline_y
+        set x [expr {$x + $outline_x / 2.0 + 1.5}]
+        lappend placed [list $x {*}$device]
+        set x [expr {$x + $outline_x / 2.0 + $device_gap}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+    lappend row_devices $placed
+}
+
+# Stripe positions and bar spans of one device
+proc stripes {key x} {
+    global sizes finger_space
+    lassign [dict get $sizes $key] type w l nf
+    set pitch [expr {$l + $finger_space}]
+    set span [expr {$nf * $pitch / 2.0}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$x - $span + $i * $pitch}]
+    }
+    return $xs
+}
+proc bar_span {xs} {
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
+    if {$right - $left < 1.6} {
+        set middle [expr {($left + $right) / 2.0}]
+        set left [expr {$middle - 0.8}]
+        set right [expr {$middle + 0.8}]
+    }
+    return [list $left $right]
+}
+
+# Pins per channel: channel r lies below row r, channel r+1 above it
+set channel_pins [dict create]
+for {set c 0} {$c <= [llength $rows]} {incr c} {
+    dict set channel_pins $c {}
+}
+set row_index 0
+foreach placed $row_devices {
+    foreach device $placed {
+        lassign $device x key nets gate body sides gate_side
+        lassign [dict get $outlines $key] outline_x outline_y
+        set half_x [expr {$outline_x / 2.0}]
+        set xs [stripes $key $x]
+        set groups [dict create]
+        foreach xi $xs net $nets {
+            dict lappend groups $net $xi
+        }
+        dict for {net group} $groups {
+            set side [dict get $sides $net]
+            lassign [bar_span $group] left right
+            set channel [expr {$side > 0 ? $row_index + 1 : $row_index}]
+            dict lappend channel_pins $channel [list $net [expr {($left + $right) / 2.0}]]
+        }
+        set channel [expr {$gate_side > 0 ? $row_index + 1 : $row_index}]
+        dict lappend channel_pins $channel [list $gate [expr {$x + $half_x + 1.3}]]
+        if {$body eq "tap"} {
+            dict lappend channel_pins [expr {$row_index + 1}] [list AVDD [expr {$x - $half_x - 0.6}]]
+        }
+    }
+    incr row_index
+}
+
+# Risers: a net in more than one channel, or on a capacitor, gets a metal4
+# riser right of the rows, joining its tracks in every channel
+set riser_nets {}
+set net_channels [dict create]
+dict for {channel list} $channel_pins {
+    foreach pin $list {
+        set net [lindex $pin 0]
+        if {![dict exists $net_channels $net] || [lsearch [dict get $net_channels $net] $channel] < 0} {
+            dict lappend net_channels $net $channel
+        }
+    }
+}
+set riser_x [dict create]
+set x [expr {$right_edge + 4.0}]
+dict for {net list} $net_channels {
+    if {[llength $list] > 1 && $net ni {VSS OUT XC}} {
+        dict set riser_x $net $x
+        set x [expr {$x + 3.0}]
+    }
+}
+
+# Capacitor columns: top-plate riser on the left, bottom-plate riser on the right
+set cap_columns {}
+set x [expr {$x + 2.0}]
+foreach {key count bottom top} $capacitors {
+    lassign [dict get $outlines $key] outline_x outline_y
+    if {![dict exists $riser_x $top]} {
+        dict set riser_x $top $x
+        set x [expr {$x + 3.0}]
+    }
+    set column_x [expr {$x + $outline_x / 2.0 + 1.0}]
+    set x [expr {$column_x + $outline_x / 2.0 + 3.0}]
+    if {![dict exists $riser_x $bottom]} {
+        dict set riser_x $bottom $x
+        set x [expr {$x + 3.0}]
+    }
+    lappend cap_columns [list $key $count $bottom $top $column_x]
+}
+
+# Track assignment, first fit from the left
+proc assign_tracks {pins extra} {
+    set extents [dict create]
+    foreach p $pins {
+        lassign $p net x
+        if {[dict exists $extents $net]} {
+            lassign [dict get $extents $net] a b
+            dict set extents $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set extents $net [list $x $x]
+        }
+    }
+    dict for {net x} $extra {
+        if {[dict exists $extents $net]} {
+            lassign [dict get $extents $net] a b
+            dict set extents $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        }
+    }
+    set order {}
+    foreach entry [lsort -real -index 0 [lmap net [dict keys $extents] {
+        list [lindex [dict get $extents $net] 0] $net
+    }]] {
+        lappend order [lindex $entry 1]
+    }
+    set tracks {}
+    set assigned [dict create]
+    foreach net $order {
+        lassign [dict get $extents $net] x1 x2
+        set placed -1
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            set free 1
+            foreach other [lindex $tracks $t] {
+                lassign [dict get $extents $other] o1 o2
+                if {!($x2 + 4.5 <= $o1 || $o2 + 4.5 <= $x1)} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                lset tracks $t [concat [lindex $tracks $t] $net]
+                set placed $t
+                break
+            }
+        }
+        if {$placed < 0} {
+            lappend tracks [list $net]
+            set placed [expr {[llength $tracks] - 1}]
+        }
+        dict set assigned $net [list $placed {*}[dict get $extents $net]]
+    }
+    return [list [llength $tracks] $assigned]
+}
+
+# Pass 2: vertical placement, channels 1.5 um tracks at 2.5 um pitch
+set track_pitch 2.5
+set assignments [dict create]
+set heights [dict create]
+dict for {channel list} $channel_pins {
+    set result [assign_tracks $list $riser_x]
+    dict set assignments $channel $result
+    dict set heights $channel [expr {3.0 + [lindex $result 0] * $track_pitch}]
+}
+set row_heights {}
+foreach placed $row_devices {
+    set height 0.0
+    foreach device $placed {
+        set key [lindex $device 1]
+        set height [expr {max($height, [lindex [dict get $outlines $key] 1])}]
+    }
+    lappend row_heights [expr {$height + 8.0}]
+}
+set y 0.0
+set channel_base [dict create]
+set row_center {}
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    dict set channel_base $r $y
+    set y [expr {$y + [dict get $heights $r]}]
+    lappend row_center [expr {$y + [lindex $row_heights $r] / 2.0}]
+    set y [expr {$y + [lindex $row_heights $r]}]
+}
+dict set channel_base [llength $rows] $y
+set top_y [expr {$y + [dict get $heights [llength $rows]]}]
+
+# Draw the tracks
+set track_y [dict create]
+dict for {channel result} $assignments {
+    lassign $result count assigned
+    set base [dict get $channel_base $channel]
+    dict for {net info} $assigned {
+        lassign $info t x1 x2
+        set y1 [expr {$base + 1.5 + $t * $track_pitch}]
+        rect metal3 [expr {$x1 - 1.5}] $y1 [expr {$x2 + 1.5}] [expr {$y1 + 1.5}]
+        dict set track_y $channel,$net [expr {$y1 + 0.75}]
+    }
+}
+
+# Stack of vias from metal2 (or metal1) up to metal4
+proc via_stack {x y {from1 0} {half_x 0.3} {half_y 0.3}} {
+    if {$from1} {
+        rect via1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect via2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect via3 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Metal4 stub from a point to its net's track in a channel
+proc stub {channel net x from_y} {
+    global track_y
+    set ty [dict get $track_y $channel,$net]
+    rect metal4 [expr {$x - 0.6}] $from_y [expr {$x + 0.6}] [expr {$ty + ($from_y > $ty ? -0.75 : 0.75)}]
+    rect via3 [expr {$x - 0.4}] [expr {$ty - 0.55}] [expr {$x + 0.4}] [expr {$ty + 0.55}]
+}
+
+# Devices with stripes strapped to bars, bars and gates stubbed to the channels
+set row_index 0
+foreach placed $row_devices {
+    set y [lindex $row_center $row_index]
+    foreach device $placed {
+        lassign $device x key nets gate body sides gate_side
+        lassign [dict get $sizes $key] type w l nf
+        lassign [dict get $outlines $key] outline_x outline_y
+        set half_x [expr {$outline_x / 2.0}]
+        set half_y [expr {$outline_y / 2.0}]
+        place [dict get $cells $key] $x $y
+        set xs [stripes $key $x]
+        set groups [dict create]
+        foreach xi $xs net $nets {
+            dict lappend groups $net $xi
+        }
+        dict for {net group} $groups {
+            set side [dict get $sides $net]
+            set b1 [expr {$y + $side * ($half_y + 0.5)}]
+            set b2 [expr {$b1 + $side * 2.0}]
+            foreach xi $group {
+                rect metal1 [expr {$xi - 0.13}] [expr {$y - $w/2.0}] [expr {$xi + 0.13}] [expr {$y + $w/2.0}]
+                rect via1 [expr {$xi - 0.13}] [expr {$y - $w/2.0 + 0.05}] [expr {$xi + 0.13}] [expr {$y + $w/2.0 - 0.05}]
+                rect metal2 [expr {$xi - 0.13}] [expr {$y - $w/2.0}] [expr {$xi + 0.13}] [expr {$y + $w/2.0}]
+                rect metal2 [expr {$xi - 0.13}] $y [expr {$xi + 0.13}] $b2
+            }
+            lassign [bar_span $group] left right
+            rect metal2 $left $b1 $right $b2
+            set bx [expr {($left + $right) / 2.0}]
+            set by [expr {($b1 + $b2) / 2.0}]
+            via_stack $bx $by 0 0.5 0.7
+            stub [expr {$side > 0 ? $row_index + 1 : $row_index}] $net $bx $by
+        }
+
+        # gate bars over the contact rows, joined outside the guard ring
+        set span [expr {$nf * ($l + $finger_space) / 2.0}]
+        set gate_right [expr {$x + $half_x + 1.8}]
+        foreach sign {1 -1} {
+            rect metal1 [expr {$x - $span}] [expr {$y + $sign*($w/2.0 + 0.16)}] \
+                $gate_right [expr {$y + $sign*($w/2.0 + 0.44)}]
+        }
+        rect metal1 [expr {$x + $half_x + 0.3}] [expr {$y - $w/2.0 - 0.44}] \
+            $gate_right [expr {$y + $w/2.0 + 0.44}]
+        set gate_x [expr {$x + $half_x + 1.3}]
+        via_stack $gate_x $y 1
+        stub [expr {$gate_side > 0 ? $row_index + 1 : $row_index}] $gate $gate_x $y
+
+        # body: first stripe, a tap on the ring's left metal, or the substrate
+        if {$body eq "tie"} {
+            rect locali [expr {$x - $half_x + 0.2}] [expr {$y - $w/2.0 + 0.1}] \
+                [expr {$x - $span}] [expr {$y + $w/2.0 - 0.1}]
+        } elseif {$body eq "tap"} {
+            set tap_x [expr {$x - $half_x - 0.6}]
+            rect metal1 [expr {$x - $half_x - 1.2}] [expr {$y - 1.0}] [expr {$x - $half_x + 0.38}] [expr {$y + 1.0}]
+            via_stack $tap_x $y 1
+            stub [expr {$row_index + 1}] AVDD $tap_x $y
+        }
+    }
+    incr row_index
+}
+
+# Risers join a net's tracks across channels
+dict for {net rx} $riser_x {
+    set ys {}
+    foreach channel [dict keys $channel_pins] {
+        if {[dict exists $track_y $channel,$net]} {
+            set ty [dict get $track_y $channel,$net]
+            lappend ys $ty
+            rect via3 [expr {$rx - 0.4}] [expr {$ty - 0.55}] [expr {$rx + 0.4}] [expr {$ty + 0.55}]
+        }
+    }
+    dict set riser_span $net $ys
+}
+
+# Capacitor columns above the channels, so that no track runs under a plate,
+# each plate strapped in metal4 to its riser
+foreach column $cap_columns {
+    lassign $column key count bottom top column_x
+    lassign [dict get $sizes $key] type w l
+    lassign [dict get $outlines $key] outline_x outline_y
+    set y [expr {$top_y + 4.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$y + $outline_y / 2.0}]
+        place [dict get $cells $key] $column_x $cy
+        rect metal4 [expr {[dict get $riser_x $top] - 0.6}] [expr {$cy - 2.0}] [expr {$column_x + 2.0}] [expr {$cy + 2.0}]
+        rect metal4 [expr {$column_x + $outline_x / 2.0 - 0.3}] [expr {$cy - 2.0}] \
+            [expr {[dict get $riser_x $bottom] + 0.6}] [expr {$cy + 2.0}]
+        dict lappend riser_span $bottom $cy
+        dict lappend riser_span $top $cy
+        set y [expr {$y + $outline_y + 2.0}]
+    }
+}
+# The riser between the columns is widened into a plate along them, which
+# leaves no narrow notch between straps of the two columns.
+lassign [lindex $cap_columns 0] key count bottom top left_x
+lassign [lindex $cap_columns 1] key2 count2 bottom2 top2 right_x
+set left_edge [expr {$left_x + [lindex [dict get $outlines $key] 0] / 2.0 - 0.3}]
+set right_edge [expr {$right_x - [lindex [dict get $outlines $key2] 0] / 2.0 - 0.5}]
+rect metal4 $left_edge [expr {$top_y + 2.0}] $right_edge [expr {$y + 2.0}]
+
+dict for {net ys} $riser_span {
+    set rx [dict get $riser_x $net]
+    rect metal4 [expr {$rx - 0.6}] [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] \
+        [expr {$rx + 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
+}
+
+# Ports on their tracks
+foreach net {INP INN OUT IB EN AVDD VSS} {
+    foreach channel [dict keys $channel_pins] {
+        if {[dict exists $track_y $channel,$net]} {
+            set ty [dict get $track_y $channel,$net]
+            lassign [dict get [lindex [dict get $assignments $channel] 1] $net] t x1 x2
+            mark $net metal3 [expr {$x1 - 1.2}] [expr {$ty - 0.4}] [expr {$x1 - 0.4}] [expr {$ty + 0.4}] 1
+            break
+        }
+    }
+}
+
+foreach column $cap_columns {
+    puts [format "vs_ota: %s column at x %.2f" [lindex $column 0] [lindex $column 4]]
+}
+puts [format "vs_ota: %d rows, %d channels, %d risers" [llength $rows] [dict size $channel_pins] [dict size $riser_x]]
+select top cell
+lassign [box size] size_x size_y
+set width [expr {$size_x * 0.005}]
+set height [expr {$size_y * 0.005}]
+puts [format "vs_ota: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+gds write $out_dir/vs_ota.gds
+puts "vs_ota: wrote $out_dir/vs_ota.gds"
+quit -noprompt
