@@ -438,8 +438,25 @@ VOUT / 2 - TEST_OUT. The table gives both errors at tt under the 10 MOhm and
 ![Layout of the ladder array](figures/ladder_array_layout.png)
 
 The ladder array is drawn in Magic as one array of identical res_high_po units
-with a ring of dummy units. The MSB and MSB-1 legs are split into halves placed
-in common centroid about the array centre, and the switches sit in a row along
-one edge with the same orientation. Every ladder node, switch node, VREF, VS
-and TAP is labelled in the top cell. The wiring resistance of every leg and
-rung path is printed by `make layout` and is matched within 1 Ohm.
+with a ring of dummy units. The MSB leg, the MSB-1 leg and the rung from node 8
+to TAP are built of units at four times the area, two strings of eight
+segments in parallel for each half, and share one centroid in the middle of
+the array. The switches sit in a row along one edge with the same
+orientation. Every ladder node, switch node, VREF, VS and TAP is labelled in
+the top cell. The wiring resistance of every leg and rung path is printed by
+`make layout`, and every rung is within 1 Ohm of half its leg.
+
+![The drawn analog blocks](figures/drawn_blocks.png)
+
+Four more blocks are drawn, each by a short Magic script under `layout/`, and
+each passes DRC and LVS in a sign-off configuration of its own. The macro's
+benches simulate them as extracted (capacitance only). The bias mirror, the
+switch drivers and the test mux are simulated as schematics.
+
+| Block | Size | Matching |
+|---|---|---|
+| ladder_array | 601 um x 531 um | Unit resistors with dummies, larger MSB units in common centroid |
+| vs_replica | 431 um x 500 um | Replica fingers drawn as the ladder's switch fingers with dummies, string and divider halves interdigitated |
+| vs_ota | 430 um x 504 um | Input pair and stacked mirror loads in common centroid, Miller and decoupling capacitors of cap_mim_m3_1 |
+| buffer | 186 um x 266 um | Input pair and folding sinks in common centroid, feedback resistors interdigitated, Cc and Rz beside the output stage |
+| trim_dac | TRIM_SIZE | Unit sources and reference units in one array, binary groups spread about its centre |
