@@ -98,9 +98,4 @@ XSFD VSS OFFB DF AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2
 * power-down: mirror gate to AVDD, every unit source off
 XOFB IB EN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire load
-CWTAP TAP VSS 20f
-CWFB FB VSS 20f
-CWIB IB VSS 50f
-
 .ends trim_dac
