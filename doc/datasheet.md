@@ -121,8 +121,9 @@ reference appears one to one at the output.
 
 The plot comes from the function bench at tt, which powers the macro up from
 zero and then steps through codes 86, 128, 511, 512 and 938, untrimmed and
-without mismatch. The ladder array is simulated as extracted from its layout,
-with the other blocks as schematics.
+without mismatch. The drawn blocks are simulated as extracted from their
+layouts, with the bias mirror, switch drivers and test mux as schematics
+(`signoff sim signoff/dac10.toml function --corner tt`, commit 9d90bae).
 
 ## Electrical characteristics
 
@@ -134,8 +135,8 @@ mismatch samples. The source column says how each figure was made.
 | Source | Meaning |
 |---|---|
 | model | The numpy ladder model, with every leg, rung and switch resistance solved from operating points of the extracted ladder array in each mismatch sample |
-| extracted | Transistor simulation with the ladder array extracted from its layout (capacitance only) and the other blocks as schematics |
-| schematic | Transistor simulation of the schematics, with estimated wire loads |
+| extracted | Transistor simulation with every drawn block (ladder array, replica, VS amplifier, buffer, trim DAC) extracted from its layout (capacitance only) and the bias mirror, switch drivers and test mux as schematics |
+| schematic | Transistor simulation of the schematics, with estimated wire loads between the blocks |
 | logic | Icarus simulation of the sequencer, or the routed sequencer from the stock OpenROAD flow |
 
 A row that says "not run" has no figure in the run that made the table.
@@ -275,15 +276,15 @@ scripts/plot_settling.py.
 The largest glitch comes at the 511 to 512 carry, where every switch of the
 ladder changes state. VOUT spikes upward for about 0.1 us before it settles on
 the new code. The figures below come from the function bench at tt
-(`signoff sim signoff/dac10.toml function --corner tt`, extracted ladder array
-with schematic blocks), measured from its VOUT waveform by
+(`signoff sim signoff/dac10.toml function --corner tt` at commit 9d90bae,
+extracted drawn blocks), measured from its VOUT waveform by
 scripts/plot_glitch.py.
 
 | Parameter at tt | Figure |
 |---|---|
-| Peak excursion beyond the two code levels | +87.9 LSB (103 mV), 50 ns after the code change |
-| Glitch area outside the two code levels | 6.6 nV s |
-| Settled to 0.5 LSB of code 512 | 0.22 us after the code change |
+| Peak excursion beyond the two code levels | +71.7 LSB (84 mV), 7 ns after the code change |
+| Glitch area outside the two code levels | 7.5 nV s |
+| Settled to 0.5 LSB of code 512 | 0.23 us after the code change |
 
 If your application is sensitive to this spike, filter VOUT or ignore it for
 0.3 us after a code change across the major carry.
@@ -322,7 +323,7 @@ and the extracted ladder array at code 512. ff_hot is the slowest corner.
 
 The output noise is an estimate from an ngspice .noise analysis, since
 ngspice devices make no noise in a transient analysis. The linearity bench
-runs it in every sample on the schematic buffer and trim DAC at trim code 64
+runs it in every sample on the buffer and trim DAC at trim code 64
 and at the output level of code 512. The ladder drives the buffer through its
 own Thevenin resistance at TAP (about 10 kOhm), and VOUT drives 10 pF in
 parallel with 5 kOhm. The noise is integrated from 1 Hz to 100 MHz. Most of it
@@ -459,4 +460,4 @@ switch drivers and the test mux are simulated as schematics.
 | vs_replica | 431 um x 500 um | Replica fingers drawn as the ladder's switch fingers with dummies, string and divider halves interdigitated |
 | vs_ota | 430 um x 504 um | Input pair and stacked mirror loads in common centroid, Miller and decoupling capacitors of cap_mim_m3_1 |
 | buffer | 186 um x 266 um | Input pair and folding sinks in common centroid, feedback resistors interdigitated, Cc and Rz beside the output stage |
-| trim_dac | TRIM_SIZE | Unit sources and reference units in one array, binary groups spread about its centre |
+| trim_dac | 323 um x 286 um | Unit sources and reference units in one array, binary groups spread about its centre |
