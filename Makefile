@@ -37,7 +37,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
-build/layout/ladder_array.gds: layout/ladder_array.tcl
+build/layout/ladder_array.gds: layout/ladder_array.tcl $(wildcard layout/lib/*.tcl)
 	rm -f $@ build/layout/ladder_wiring.csv
 	mkdir -p $(dir $@)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_array.tcl </dev/null > build/layout/magic.log 2>&1; \
@@ -46,8 +46,8 @@ build/layout/ladder_array.gds: layout/ladder_array.tcl
 
 # Draw any other block
 # Each script writes build/layout/NAME.gds last and prints its summary lines
-# with the prefix "NAME:".
-build/layout/%.gds: layout/%.tcl
+# with the prefix "NAME:". Scripts share the helpers under layout/lib.
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	rm -f $@
 	mkdir -p $(dir $@)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1; \

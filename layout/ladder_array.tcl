@@ -35,30 +35,7 @@ set finger_pitch 0.48
 set out_dir build/layout
 file mkdir $out_dir
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
-        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-
-# Place a generated cell by its origin, which is its centre
-proc place {cell x y} {
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-}
-
-proc mark {name layer x1 y1 x2 y2 {is_port 0}} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    if {$is_port} {
-        port make
-    }
-    select clear
-}
+source layout/lib/draw.tcl
 
 # Count the cuts that Magic puts in a contact area
 proc cuts {via width height} {

@@ -7,29 +7,8 @@ set track_space 0.8
 set out_dir build/layout
 file mkdir $out_dir
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
-        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-
-proc place {cell x y} {
-    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-}
-
-proc mark {name layer x1 y1 x2 y2 {is_port 0}} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    if {$is_port} {
-        port make
-    }
-    select clear
-}
+source layout/lib/draw.tcl
+source layout/lib/channels.tcl
 
 proc outline {cell} {
     place $cell 0 0
@@ -240,59 +219,6 @@ foreach {key count bottom top} $capacitors {
     lappend cap_columns [list $key $count $bottom $top $column_x]
 }
 
-# Track assignment, first fit from the left
-proc assign_tracks {pins extra} {
-    set extents [dict create]
-    foreach p $pins {
-        lassign $p net x
-        if {[dict exists $extents $net]} {
-            lassign [dict get $extents $net] a b
-            dict set extents $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set extents $net [list $x $x]
-        }
-    }
-    dict for {net x} $extra {
-        if {[dict exists $extents $net]} {
-            lassign [dict get $extents $net] a b
-            dict set extents $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        }
-    }
-    set order {}
-    foreach entry [lsort -real -index 0 [lmap net [dict keys $extents] {
-        list [lindex [dict get $extents $net] 0] $net
-    }]] {
-        lappend order [lindex $entry 1]
-    }
-    set tracks {}
-    set assigned [dict create]
-    foreach net $order {
-        lassign [dict get $extents $net] x1 x2
-        set placed -1
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
-            set free 1
-            foreach other [lindex $tracks $t] {
-                lassign [dict get $extents $other] o1 o2
-                if {!($x2 + 4.5 <= $o1 || $o2 + 4.5 <= $x1)} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {
-                lset tracks $t [concat [lindex $tracks $t] $net]
-                set placed $t
-                break
-            }
-        }
-        if {$placed < 0} {
-            lappend tracks [list $net]
-            set placed [expr {[llength $tracks] - 1}]
-        }
-        dict set assigned $net [list $placed {*}[dict get $extents $net]]
-    }
-    return [list [llength $tracks] $assigned]
-}
-
 # Pass 2: vertical placement, channels 1.5 um tracks at 2.5 um pitch
 set track_pitch 2.5
 set assignments [dict create]
@@ -334,15 +260,6 @@ dict for {channel result} $assignments {
         rect metal3 [expr {$x1 - 1.5}] $y1 [expr {$x2 + 1.5}] [expr {$y1 + 1.5}]
         dict set track_y $channel,$net [expr {$y1 + 0.75}]
     }
-}
-
-# Stack of vias from metal2 (or metal1) up to metal4
-proc via_stack {x y {from1 0} {half_x 0.3} {half_y 0.3}} {
-    if {$from1} {
-        rect via1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    rect via2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    rect via3 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
 # Metal4 stub from a point to its net's track in a channel
