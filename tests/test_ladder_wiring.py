@@ -3,6 +3,7 @@
 import csv
 import os
 import pathlib
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -13,6 +14,8 @@ PATHS = [f"leg{bit}" for bit in range(10)] + ["legT"] + [f"rung{k}" for k in ran
 def run_layout(tmp_path, script_text):
     script = tmp_path / "ladder_array.tcl"
     script.write_text(script_text)
+    # The scripts source their helpers from layout/lib under the working folder
+    shutil.copytree(ROOT / "layout" / "lib", tmp_path / "layout" / "lib", dirs_exist_ok=True)
     magicrc = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     assert magicrc.is_file(), f"{magicrc}: no Magic start-up file"
     print(f"drawing the array in {tmp_path}")
