@@ -38,57 +38,49 @@ sequencer steps the ladder through its ten carries for the production tester.
 
 ## Results
 
-The ladder array is drawn and extracted. Every bench that holds the ladder
-simulates the extracted array (capacitance only) with the other blocks as
-schematics, marked "extracted array" below. Benches without the ladder run on
-the schematics. DNL and INL come from the numpy model with every resistance and
-switch solved from the extracted array in each sample. All figures come from one
-run of `make signoff` (the CI run, `.ci/run` in a fresh clone) at commit
-bf84030, at the five corners tt, ss_cold, ff_hot, sf_cold and fs_cold. Worst is
-the worst corner or sample. Both configurations end `SIGNOFF PASS`.
+The ladder array, the replica, the VS amplifier, the buffer and the trim DAC
+are drawn in Magic, and each passes DRC and LVS in its own configuration. Every
+transistor bench of the macro simulates them as extracted (capacitance only),
+with the bias mirror, switch drivers and test mux as schematics, marked
+"extracted" below. DNL and INL come from the numpy model with every resistance
+and switch solved from the extracted array in each sample. All figures come
+from one run of `make signoff` (the CI run, `.ci/run` in a fresh clone) at
+commit b25dabe, at the five corners tt, ss_cold, ff_hot, sf_cold and fs_cold.
+Worst is the worst corner or sample. The datasheet lists every row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DNL over all codes, 20 seeds | within 0.9 LSB | 0.563 LSB | ff_hot, sample 16 | model, extracted array |
-| DNL stretch goal (printed) | within 0.5 LSB | 0.563 LSB (missed in 4 of 100 runs) | ff_hot, sample 16 | model, extracted array |
-| INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.328 LSB | ff_hot, sample 16 | model, extracted array |
-| DNL with mismatch off | within 0.9 LSB | 0.047 LSB | sf_cold | model, extracted array |
-| Model against the transistors, INL at 17 codes, 5 seeds | within 0.2 LSB | 0.037 LSB | sf_cold, sample 5 | model and extracted array |
-| Output noise, 1 Hz to 100 MHz, estimate from .noise (printed) | none | 0.20 to 0.24 LSB rms | ff_hot, sample 12 | model, schematic buffer |
-| Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.85 LSB | sf_cold | extracted array |
-| Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | extracted array |
-| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.43 LSB | sf_cold | extracted array |
-| Offset at code 128 before trim, 10 seeds (quoted) | none | -2.8 to 5.1 LSB | all corners | extracted array |
-| Buffer input offset before trim, sigma of 30 seeds | at most 2.3 mV | 1.19 mV | tt | schematic |
-| Trim span, code 0 to 127 at 27 C and 1.8 V | at least 31.75 LSB | 32.8 LSB | ff_hot | schematic |
-| Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.35 us | ss_cold | extracted array |
-| Settling of the falling step (printed) | at most 2 us | 0.39 us | ss_cold | extracted array |
-| Supply current at code 512, load excluded | at most 350 uA | 277 uA | tt | extracted array |
-| Test-mode carry steps against a static sweep | at most 0.2 LSB | 0.001 LSB | tt | extracted array |
-| TEST_OUT against the ideal tap in test mode | at most 0.5 LSB of the tap | 0.31 LSB | tt | extracted array |
-| Replica-loop OTA gain | at least 70 dB (ss_cold), 85 dB (all) | 93.2 dB | fs_cold | schematic |
-| Replica-loop phase margin, no mismatch | at least 45 deg | 70.4 deg | sf_cold | extracted array |
-| VS rail under mismatch, 20 seeds | 0.75 V to AVDD - 0.1 V | 0.825 V, and 0.605 V below AVDD | sf_cold, fs_cold | extracted array |
-| Replica loop gain under mismatch, 20 seeds | at least 20 dB | 46.6 dB | ff_hot | extracted array |
-| Replica-loop phase margin under mismatch, 20 seeds | at least 45 deg | 68.2 deg | sf_cold | extracted array |
-| Switch driver break-before-make gaps | 1 ns to 5 ns | 1.93 ns to 3.74 ns | ff_hot, sf_cold | extracted array |
-| Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 61.0 deg | ff_hot | schematic |
-| Buffer open-loop gain | at least 75 dB | 78.2 dB | sf_cold | schematic |
-| Ladder array DRC (KLayout deck and Magic) and LVS | no error, a match | clean, match | | layout |
-| Ladder array 511 to 512 carry, gates at fixed levels | within 0.2 LSB | 0.034 LSB | ff_hot | extracted array |
-| Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus | RTL |
-| Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.13 ns | fast | routed |
-| Planted faults (two circuit, one layout, one logic in dac10; one layout in ladder_array) | each caught | 5 of 5 caught | | |
+| DNL over all codes, 20 seeds | within 0.9 LSB | 0.273 LSB | sf_cold, sample 1 | model, extracted |
+| DNL stretch goal (printed) | within 0.5 LSB | 0.273 LSB, met in all 100 runs | sf_cold, sample 1 | model, extracted |
+| INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.178 LSB | sf_cold, sample 1 | model, extracted |
+| Model against the transistors, INL at 17 codes, 5 seeds | within 0.2 LSB | 0.030 LSB | sf_cold, sample 1 | model and extracted |
+| Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.88 LSB | sf_cold | extracted |
+| Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | extracted |
+| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.43 LSB | sf_cold, sample 3 | extracted |
+| Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.42 us | tt | extracted |
+| Supply current at code 512, load excluded | at most 350 uA | 277.5 uA | tt | extracted |
+| Power-down current, EN low, IBIAS excluded | at most 1 uA | 0.029 uA | ff_hot | extracted |
+| Sequencer leakage from the flow's power report (quoted, not in the row above) | none | 672 nA | ff_100C_1v95 | routed |
+| Wake-up after 100 us of power-down, codes 512 and 86, and with VS at 0 V | at most 10 us | 6.40 us | sf_cold | extracted |
+| VOUT while AVDD ramps with EN low, 10 pF | at most 50 mV | 11.5 mV | ss_cold | extracted |
+| Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 60.2 deg | ff_hot | extracted |
+| Replica-loop phase margin under mismatch, 20 seeds | at least 45 deg | 69.7 deg | sf_cold, sample 8 | extracted |
+| VS rail under mismatch, 20 seeds | 0.75 V to AVDD - 0.1 V | 0.822 V, and 0.597 V below AVDD | sf_cold, fs_cold | extracted |
+| Switch driver break-before-make gaps | 1 ns to 5 ns | 1.98 ns to 3.76 ns | ff_hot, sf_cold | extracted |
+| Drawn blocks, DRC and LVS | no error, a match | clean, match in all five | | layout |
+| Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.10 ns | fast | routed |
+| Planted faults | each caught | see the sign-off log | | |
 
-The replica loop's residual Rn - Rp of one leg stays between -0.94 ohm and
-+1.31 ohm over the 100 mismatch runs of the vs_mismatch bench, and VS settles
-within 10 mV of its operating point 49 us after power-up at tt and 96 us at
-ff_hot, the slowest corner (vs_loop bench, extracted array). The wiring
-resistances of the drawn array are printed by `make layout`. The transistor
-benches cannot see them, since the array is extracted with capacitance only,
-and the linearity bench adds them in the model, where they move the 512 carry
-by +0.0046 LSB at tt. The shortest bench of each block was also run at six crossings
-of the ranges outside CI, and every row held there (`doc/crossings.md`).
+The sequencer runs in d_cosim, which draws no supply current, so its leakage
+of 672 nA at the fast, hot library adds to the power-down current of the
+analog part. VS settles within 10 mV of its operating point 51 us after
+power-up at tt and 102 us at ff_hot, the slowest corner (vs_loop bench). The
+wiring resistances of the drawn array are printed by `make layout`. The
+transistor benches cannot see them, since the array is extracted with
+capacitance only, and the linearity bench adds them in the model, where they
+move the 512 carry by +0.0046 LSB at tt. The shortest bench of each block was
+also run at six crossings of the ranges outside CI with the earlier schematic
+blocks, and every row held there (`doc/crossings.md`).
 
 The function bench at typical gives the plot below.
 
@@ -98,6 +90,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics and the production test procedure.
 
 ![Layout of the ladder array](doc/figures/ladder_array_layout.png)
+
+![The drawn analog blocks](doc/figures/drawn_blocks.png)
 
 ## Getting started
 

@@ -83,7 +83,7 @@ sets EN.
 |---|---|---|---|---|---|
 | Normal | high | low | VREF x CODE / 1024 | open | <!-- value supply_current typ -->277.5 uA<!-- end value --> at code 512, tt |
 | Test | high | high | follows the carry sequence | ladder tap | about the same as normal |
-| Power-down | low | any | pulled to AVSS | open | at most <!-- value powerdown_current max -->1 uA<!-- end value --> |
+| Power-down | low | any | pulled to AVSS | open | at most <!-- value powerdown_current max -->0.0285 uA<!-- end value --> |
 
 In power-down the sequencer is held in reset and the ladder is driven to code
 0, the bias mirror turns every output current off, the buffer and trim DAC
@@ -95,12 +95,12 @@ and is not counted in the power-down current.
 
 | Power-down figure | Limit | Worst over the five corners | Source |
 |---|---|---|---|
-| AVDD and VREF current with EN low at code 512, IBIAS excluded | at most 1 uA | <!-- value powerdown_current worst -->not run<!-- end value --> | extracted |
-| Sequencer leakage at ff_100C_1v95, from the flow's power report (not in the figure above) | quoted | <!-- value sequencer_leakage typ -->not run<!-- end value --> | logic |
-| Wake-up after 100 us of power-down, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_512 worst -->not run<!-- end value --> | extracted |
-| Wake-up after 100 us of power-down, code 86, to 0.5 LSB | at most 10 us | <!-- value wakeup_86 worst -->not run<!-- end value --> | extracted |
-| Wake-up with VS starting at 0 V, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_vs_zero worst -->not run<!-- end value --> | extracted |
-| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF | at most 50 mV | <!-- value powerup_vout worst -->not run<!-- end value --> | extracted |
+| AVDD and VREF current with EN low at code 512, IBIAS excluded | at most 1 uA | <!-- value powerdown_current worst -->0.0285 uA (ff_hot)<!-- end value --> | extracted |
+| Sequencer leakage at ff_100C_1v95, from the flow's power report (not in the figure above) | quoted | <!-- value sequencer_leakage typ -->671.8 nA<!-- end value --> | logic |
+| Wake-up after 100 us of power-down, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_512 worst -->6.403 us (sf_cold)<!-- end value --> | extracted |
+| Wake-up after 100 us of power-down, code 86, to 0.5 LSB | at most 10 us | <!-- value wakeup_86 worst -->6.383 us (sf_cold)<!-- end value --> | extracted |
+| Wake-up with VS starting at 0 V, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_vs_zero worst -->6.39 us (sf_cold)<!-- end value --> | extracted |
+| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF | at most 50 mV | <!-- value powerup_vout worst -->11.51 mV (ss_cold)<!-- end value --> | extracted |
 
 The power-down current is mostly the off leakage of the eleven switch drivers.
 The sequencer is simulated in d_cosim, which has no supply current, so its
@@ -145,46 +145,56 @@ A row that says "not run" has no figure in the run that made the table.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source | Worst at | Runs |
 |---|---|---|---|---|---|---|---|---|
-| Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6381 | 0.6381 | 0.6381 | LSB | extracted | tt (0.6381) | tt |
-| Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6381 | 0.6381 | 0.854 | LSB | extracted | sf_cold (0.854) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.03295 | 0.1949 | 0.5635 | LSB | model | ff_hot sample 16 (0.5635) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| DNL stretch goal, model | ≤ 0.5, goal | 0.03295 | 0.1949 | 0.5635 | LSB | model | ff_hot sample 16 (0.5635) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.04979 | 0.1402 | 0.3275 | LSB | model | ff_hot sample 16 (0.3275) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | 0.00397 | 0.00609 | 0.03717 | LSB | model | sf_cold sample 5 (0.03717) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples), sf_cold (5 samples), fs_cold (5 samples) |
+| Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6611 | 0.6611 | 0.6611 | LSB | extracted | tt (0.6611) | tt |
+| Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6611 | 0.6611 | 0.8804 | LSB | extracted | sf_cold (0.8804) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.04982 | 0.1179 | 0.2729 | LSB | model | sf_cold sample 1 (0.2729) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| DNL stretch goal, model | ≤ 0.5, goal | 0.04982 | 0.1179 | 0.2729 | LSB | model | sf_cold sample 1 (0.2729) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.06059 | 0.09967 | 0.1781 | LSB | model | sf_cold sample 1 (0.1781) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | 0.00356 | 0.00635 | 0.02975 | LSB | model | sf_cold sample 1 (0.02975) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples), sf_cold (5 samples), fs_cold (5 samples) |
 | Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | −0.04891 | 0.02271 | 0.03811 | LSB | extracted | sf_cold (−0.04891) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.4348 | 0.02291 | 0.3266 | LSB | extracted | sf_cold sample 5 (−0.4348) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
-| Offset at code 128 before trim, quoted | quoted | −2.812 | −0.1222 | 5.067 | LSB | extracted | sf_cold sample 2 (5.067) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
-| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.187 | 1.187 | 1.187 | mV | schematic | tt, sigma of 30 samples (1.187) | tt, sigma of 30 samples |
-| Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 32.84 | 38.37 | 43.51 | LSB | schematic | ff_hot temp=27 vdd=1.8 (32.84) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.2771 | 0.3219 | 0.3515 | us | extracted | ss_cold (0.3515) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Settling stretch goal | ≤ 1, goal | 0.2771 | 0.3219 | 0.3515 | us | extracted | ss_cold (0.3515) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.427 | 0.05056 | 0.1632 | LSB | extracted | sf_cold sample 3 (−0.427) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
+| Offset at code 128 before trim, quoted | quoted | −3.605 | −1.544 | 0.2005 | LSB | extracted | sf_cold sample 3 (−3.605) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
+| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.149 | 1.149 | 1.149 | mV | extracted | tt, sigma of 30 samples (1.149) | tt, sigma of 30 samples |
+| Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 32.83 | 38.37 | 43.51 | LSB | extracted | ff_hot temp=27 vdd=1.8 (32.83) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3656 | 0.417 | 0.417 | us | extracted | tt (0.417) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Settling stretch goal | ≤ 1, goal | 0.3656 | 0.417 | 0.417 | us | extracted | tt (0.417) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | AVDD and VREF current at code 512, load current excluded | ≤ 350 | 277.5 | 277.5 | 277.5 | uA | extracted | tt (277.5) | tt |
 | Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | 0.001365 | 0.001365 | 0.001365 | LSB | extracted | tt (0.001365) | tt |
-| Replica-loop OTA open-loop DC gain | ≥ 70 | 93.26 | not run | 93.26 | dB | schematic | ss_cold (93.26) | ss_cold |
-| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 70.44 | 85.84 | 87.7 | deg | extracted | sf_cold (70.44) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 61.02 | 62.81 | 64.68 | deg | schematic | ff_hot (61.02) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Replica-loop OTA open-loop DC gain | ≥ 70 | 93.25 | not run | 93.25 | dB | extracted | ss_cold (93.25) | ss_cold |
+| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 71.16 | 86 | 87.79 | deg | extracted | sf_cold (71.16) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 60.2 | 61.95 | 63.8 | deg | extracted | ff_hot (60.2) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Reset test in Icarus, outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Sequencer setup slack, worst of slow and fast corners, 5% derate | ≥ 0 | 2397 | 2397 | 2397 | ns | logic | tt (2397) | tt |
-| Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | 0.134 | 0.134 | 0.134 | ns | logic | tt (0.134) | tt |
+| Sequencer hold slack, worst of slow and fast corners, 5% derate | ≥ 0 | 0.102 | 0.102 | 0.102 | ns | logic | tt (0.102) | tt |
 | Sequencer routed by the stock flow, violations after routing | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
-| Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.16 | 93.33 | 93.37 | dB | schematic | fs_cold (93.16) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.8326 | 0.9857 | 1.087 | V | extracted | sf_cold (0.8326) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.3261 | 0.392 | 0.3939 | us | extracted | ss_cold (0.3939) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | 0.0242 | 0.0242 | 0.0242 | mV | extracted | tt (0.0242) | tt |
+| Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.15 | 93.33 | 93.36 | dB | extracted | fs_cold (93.15) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.8326 | 0.9874 | 1.088 | V | extracted | sf_cold (0.8326) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.3655 | 0.4412 | 0.4444 | us | extracted | ss_cold (0.4444) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | 0.0241 | 0.0241 | 0.0241 | mV | extracted | tt (0.0241) | tt |
 | TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | 0.311 | 0.311 | 0.311 | LSB | extracted | tt (0.311) | tt |
-| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 1.928 | 2.278 | 2.97 | ns | extracted | ff_hot (1.928) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.056 | 2.484 | 3.736 | ns | extracted | ff_hot (2.056) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 78.23 | 80.88 | 80.88 | dB | schematic | sf_cold (78.23) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| DNL with mismatch off at every corner, from switch resistance, wiring and the VREF source alone, model | ≤ 0.9 | 0.02795 | 0.0325 | 0.047 | LSB | model | sf_cold (0.047) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Output noise from 1 Hz to 100 MHz at code 512, estimate from .noise on the buffer and trim DAC driven from the ladder's resistance, model | quoted | 0.2027 | 0.2265 | 0.2419 | LSB | model | ff_hot sample 12 (0.2419) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8251 | 0.9761 | 1.156 | V | extracted | sf_cold sample 12 (0.8251) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.6054 | 0.8239 | 0.9575 | V | extracted | fs_cold sample 6 (0.6054) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 46.62 | 56.19 | 71.02 | dB | extracted | ff_hot sample 6 (46.62) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 68.18 | 85.53 | 88.51 | deg | extracted | sf_cold sample 16 (68.18) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 1.983 | 2.305 | 3.048 | ns | extracted | ff_hot (1.983) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.047 | 2.48 | 3.758 | ns | extracted | ff_hot (2.047) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 78.28 | 80.99 | 81.01 | dB | extracted | sf_cold (78.28) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| AVDD and VREF current with EN low at code 512, IBIAS source excluded, averaged over the last 50 us of 100 us of power-down | ≤ 1 | 0.001867 | 0.00243 | 0.0285 | uA | extracted | ff_hot (0.0285) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising after 100 us of power-down from a settled run at code 512, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.682 | 5.437 | 6.403 | us | extracted | sf_cold (6.403) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising after 100 us of power-down from a settled run at code 86, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.693 | 5.405 | 6.383 | us | extracted | sf_cold (6.383) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising at code 512 with VS starting at 0 V, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.65 | 5.418 | 6.39 | us | extracted | sf_cold (6.39) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF and no resistor | ≤ 50 | 9.06 | 10.5 | 11.51 | mV | extracted | ss_cold (11.51) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Sequencer leakage current at ff_100C_1v95 from the flow's power report on the routed design, quoted beside the power-down current, which d_cosim cannot include | quoted | 671.8 | 671.8 | 671.8 | nA | logic | tt (671.8) | tt |
+| DNL with mismatch off at every corner, from switch resistance, wiring and the VREF source alone, model | ≤ 0.9 | 0.02795 | 0.03276 | 0.04391 | LSB | model | ff_hot (0.04391) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Output noise from 1 Hz to 100 MHz at code 512, estimate from .noise on the buffer and trim DAC driven from the ladder's resistance, model | quoted | 0.1945 | 0.2188 | 0.2349 | LSB | model | ff_hot sample 1 (0.2349) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8221 | 0.9826 | 1.181 | V | extracted | sf_cold sample 8 (0.8221) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.5967 | 0.8174 | 0.9403 | V | extracted | fs_cold sample 12 (0.5967) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 45.51 | 55.72 | 70.61 | dB | extracted | ff_hot sample 12 (45.51) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 69.69 | 85.88 | 88.78 | deg | extracted | sf_cold sample 8 (69.69) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
 | Step error at the 511 to 512 carry at TAP, in LSB of the tap, with the array's gates driven from fixed levels (VS at 1.0 V) | −0.2 to 0.2 | −0.006462 | 0.02424 | 0.03449 | LSB | extracted | ff_hot (0.03449) | tt, ss_cold, ff_hot |
+| HALF against VREF/2 with mismatch off, from the divider switches and the drawn wiring, so that it stays a tenth of the loop's input-error budget (0.3 mV sigma) | −0.03 to 0.03 | −0.00412 | 0.003049 | 0.003049 | mV | extracted | ss_cold (−0.00412) | tt, ss_cold, ff_hot |
+| Open-loop DC gain of the amplifier alone, closed at DC by a replica-like slope, so that the loop gain stays at 20 dB or more in every mismatch sample | ≥ 85 | 93.12 | 93.36 | 93.39 | dB | extracted | ss_cold (93.12) | tt, ss_cold, ff_hot |
+| Open-loop DC gain of the drawn buffer into 10 pF and 5 kOhm, worst of 0.1 V and 1.1 V out, fed from 5 uA and 10 kOhm | ≥ 75 | 76.81 | 79.2 | 79.2 | dB | extracted | ss_cold (76.81) | tt, ss_cold, ff_hot |
+| Smallest step of the TAP current over the 127 code changes, as a fraction of the mean step, fed from 1.25 uA with TAP and FB at 0.15 V, so that the trim is monotonic with margin | ≥ 0.5 | 0.9393 | 0.9428 | 0.9462 |  | extracted | ss_cold (0.9393) | tt, ss_cold, ff_hot |
 
-Generated by scripts/datasheet_table.py from `make signoff (CI run, .ci/run in a fresh clone)` at commit bf84030. Typ is the tt value, or the median of the tt samples.
+Generated by scripts/datasheet_table.py from `make signoff (CI run, .ci/run in a fresh clone)` at commit b25dabe. Typ is the tt value, or the median of the tt samples.
 
 <!-- electrical characteristics: end -->
 
@@ -200,12 +210,13 @@ codes. INL uses an endpoint fit over codes 86 to 938.
 ![DNL and INL of the worst sample](figures/linearity_worst.png)
 
 The largest DNL over the samples and corners of the run behind the
-electrical characteristics is <!-- value dnl worst -->0.5635 LSB (ff_hot sample 16)<!-- end value -->,
-and the largest INL is <!-- value inl worst -->0.3275 LSB (ff_hot sample 16)<!-- end value -->.
+electrical characteristics is <!-- value dnl worst -->0.2729 LSB (sf_cold sample 1)<!-- end value -->,
+and the largest INL is <!-- value inl worst -->0.1781 LSB (sf_cold sample 1)<!-- end value -->.
 The plot shows the worst of the 105 linearity runs of that sign-off run
-(`make signoff`, the CI run at commit bf84030), drawn by
-scripts/plot_linearity.py. In this sample the 511 to 512 carry sets both the
-DNL and the INL. A longer run of 200 mismatch samples at ff_hot on the model
+(`make signoff`, the CI run at commit b25dabe), drawn by
+scripts/plot_linearity.py. In this sample the 255 to 256 carry sets both the
+DNL and the INL. With the larger MSB legs the 511 to 512 carry no longer
+leads. A longer run of 200 mismatch samples at ff_hot on the model
 gave a worst DNL of 0.350 LSB and a worst INL of 0.225 LSB, with no sample
 over 0.5 LSB (`make sweep-dnl` on the array of commit adf2b14, extracted,
 whose table is committed with the long sweeps). The MSB leg, the MSB-1 leg
@@ -214,7 +225,7 @@ legs, which halves their mismatch, because these three resistors set the 511
 to 512 carry. With unit legs the same sweep gave 0.709 LSB.
 
 The model agrees with the transistors on INL at 17 sampled codes within
-<!-- value model_agreement max -->0.03717 LSB<!-- end value -->
+<!-- value model_agreement max -->0.02975 LSB<!-- end value -->
 (specification limit 0.2 LSB).
 A sweep of the transistor core over all 1024 codes at tt in two mismatch
 samples (`make sweep-codes`, extracted ladder array) matched the model within
@@ -232,11 +243,11 @@ temperature coefficient.
 |---|---|---|
 | Trim span, code 0 to 127, at 27 C and 1.8 V | <!-- value trim_span typ -->38.37 LSB<!-- end value --> at tt | schematic |
 | Trim step at tt, fitted over codes 0 to 127 | 0.302 LSB | schematic |
-| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.187 mV<!-- end value --> | schematic |
-| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−2.812 LSB<!-- end value --> | extracted |
-| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->5.067 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.4348 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.3266 LSB<!-- end value --> | extracted |
+| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.149 mV<!-- end value --> | schematic |
+| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−3.605 LSB<!-- end value --> | extracted |
+| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->0.2005 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.427 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.1632 LSB<!-- end value --> | extracted |
 
 The trim span and the offsets come from the run behind the electrical
 characteristics, over all of its corners and mismatch samples.
@@ -262,10 +273,10 @@ supply and temperature.
 ### Settling
 
 A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
-<!-- value settling typ -->0.3219 us<!-- end value --> at tt, and within
-<!-- value settling worst -->0.3515 us (ss_cold)<!-- end value --> at the worst of the runs
+<!-- value settling typ -->0.417 us<!-- end value --> at tt, and within
+<!-- value settling worst -->0.417 us (tt)<!-- end value --> at the worst of the runs
 behind the electrical characteristics. The falling step settles within
-<!-- value settling_falling typ -->0.392 us<!-- end value --> at tt. The plot
+<!-- value settling_falling typ -->0.4412 us<!-- end value --> at tt. The plot
 comes from `signoff sim signoff/dac10.toml settling --corner tt`, drawn by
 scripts/plot_settling.py.
 
@@ -294,7 +305,7 @@ If your application is sensitive to this spike, filter VOUT or ignore it for
 ### Power-up
 
 Hold EN low while AVDD comes up. VOUT then stays below
-<!-- value powerup_vout worst -->not run<!-- end value --> while AVDD ramps from 0 in 10 us
+<!-- value powerup_vout worst -->11.51 mV (ss_cold)<!-- end value --> while AVDD ramps from 0 in 10 us
 with 10 pF on VOUT (powerup bench, every corner). With EN high during the ramp,
 VOUT is not held low and rises to about 0.3 V at tt before it follows the code
 (function bench), so keep any load that must not see this disconnected, or
@@ -308,16 +319,16 @@ sooner (the wake-up with VS at 0 V in the table of modes).
 
 | VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp with EN high | Figure |
 |---|---|
-| tt | 49.4 us |
-| ss_cold | 19.6 us |
-| ff_hot | 96.3 us |
-| sf_cold | 16.7 us |
-| fs_cold | 24.2 us |
+| tt | 51.5 us |
+| ss_cold | 15.0 us |
+| ff_hot | 102.0 us |
+| sf_cold | 16.3 us |
+| fs_cold | 27.8 us |
 
 The figures come from the vs_loop bench (startup_settle_us) in the sign-off
 run behind the electrical characteristics (`make signoff`, the CI run at
-commit bf84030). The bench holds the replica loop, the eleven switch drivers
-and the extracted ladder array at code 512. ff_hot is the slowest corner.
+commit b25dabe). The bench holds the extracted replica loop and ladder array
+and the eleven switch drivers at code 512. ff_hot is the slowest corner.
 
 ## Noise
 
@@ -331,7 +342,7 @@ lies between 300 kHz and 30 MHz, so a filter after VOUT lowers it.
 
 | Output noise, 1 Hz to 100 MHz, estimate | Minimum | Typical | Maximum | Source |
 |---|---|---|---|---|
-| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->0.2027 LSB<!-- end value --> | <!-- value output_noise typ -->0.2265 LSB<!-- end value --> | <!-- value output_noise max -->0.2419 LSB<!-- end value --> | model, from .noise |
+| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->0.1945 LSB<!-- end value --> | <!-- value output_noise typ -->0.2188 LSB<!-- end value --> | <!-- value output_noise max -->0.2349 LSB<!-- end value --> | model, from .noise |
 
 ## Supply and reference current
 
@@ -431,7 +442,7 @@ VOUT / 2 - TEST_OUT. The table gives both errors at tt under the 10 MOhm and
 | Test-mode figure at tt | Figure | Source |
 |---|---|---|
 | Carry steps in test mode against a static sweep, VOUT and TEST_OUT | <!-- value test_mode typ -->0.001365 LSB<!-- end value --> | extracted |
-| VOUT / 2 - TEST_OUT against the buffer's own input offset | <!-- value test_mode_separation typ -->0.0242 mV<!-- end value --> | extracted |
+| VOUT / 2 - TEST_OUT against the buffer's own input offset | <!-- value test_mode_separation typ -->0.0241 mV<!-- end value --> | extracted |
 | TEST_OUT against the ideal ladder tap, in LSB of the tap | <!-- value test_mode_tap typ -->0.311 LSB<!-- end value --> | extracted |
 
 ## Layout
