@@ -69,7 +69,7 @@ Worst is the worst corner or sample. The datasheet lists every row.
 | Switch driver break-before-make gaps | 1 ns to 5 ns | 1.98 ns to 3.76 ns | ff_hot, sf_cold | extracted |
 | Drawn blocks, DRC and LVS | no error, a match | clean, match in all five | | layout |
 | Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.10 ns | fast | routed |
-| Planted faults | each caught | see the sign-off log | | |
+| Planted faults (five in dac10, one layout fault in each of ladder_array, vs_replica, buffer and trim_dac) | each caught | 9 of 9 caught | | |
 
 The sequencer runs in d_cosim, which draws no supply current, so its leakage
 of 672 nA at the fast, hot library adds to the power-down current of the
