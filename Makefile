@@ -38,10 +38,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
 
 build/layout/ladder_array.gds: layout/ladder_array.tcl $(wildcard layout/lib/*.tcl)
-	rm -f $@ build/layout/ladder_wiring.csv
+	rm -f $@ build/layout/ladder_wiring.csv build/layout/ladder_rails.csv
 	mkdir -p $(dir $@)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ladder_array.tcl </dev/null > build/layout/magic.log 2>&1; \
-	grep -E '^(segment|pmos|[0-9]+ bus|path|leg|rung|shunt|switch straps|nmos drain|wiring check|ladder_array|wrote)' build/layout/magic.log; \
+	grep -E '^(segment|pmos|[0-9]+ bus|path|leg|rung|shunt|vref_rail|vss_rail|rail|nmos_drain|switch straps|wiring check|ladder_array|wrote)' build/layout/magic.log; \
 	test -s $@ || { tail -20 build/layout/magic.log; echo "layout/ladder_array.tcl wrote no GDS, see build/layout/magic.log"; exit 1; }
 
 # Draw any other block

@@ -20,11 +20,16 @@ from model import metal, noise  # noqa: E402
 from model.dac import VOUT_LSB, Dac, error_lsb, worst_dnl_vout, worst_inl_vout  # noqa: E402
 from model.ladder import (  # noqa: E402
     BITS,
+    RAIL_EDGE,
+    RAIL_PATHS,
+    RAILS,
     RUNGS,
     WIRING_PATHS,
     Ladder,
     code_bits,
     dnl,
+    inl,
+    rail_edge_key,
     solve,
     tap_resistance,
     with_wiring,
@@ -401,7 +406,7 @@ def read_wiring(path):
         fields = [item.strip() for item in line.split(",")]
         if not line.strip() or (number == 1 and fields == ["path", "ohms"]):
             continue
-        if len(fields) != 2 or fields[0] not in WIRING_PATHS:
+        if len(fields) != 2 or (fields[0] not in WIRING_PATHS and fields[0] not in RAIL_PATHS):
             raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
         try:
             ohms = float(fields[1])
@@ -415,6 +420,49 @@ def read_wiring(path):
     if not wiring:
         raise BenchError(f"wiring file {path} holds no path")
     return wiring
+
+
+RAIL_HEADER = ["rail", "from", "to", "ohms"]
+RAIL_NODE = re.compile(r"^[a-z0-9_]+$")
+
+
+def read_rails(path):
+    """Rail network edges, from a CSV of rail,from,to,ohms, keyed as the model keys them."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"rail file {path} is missing")
+    rails = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = [item.strip() for item in line.split(",")]
+        if not line.strip() or (number == 1 and fields == RAIL_HEADER):
+            continue
+        if len(fields) != 4 or fields[0] not in RAILS or not all(RAIL_NODE.match(node) for node in fields[1:3]):
+            raise BenchError(f"{path}:{number}: unreadable line '{line.strip()}'")
+        try:
+            ohms = float(fields[3])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unreadable resistance '{fields[3]}'") from None
+        if not math.isfinite(ohms) or ohms <= 0:
+            raise BenchError(f"{path}:{number}: resistance {ohms}")
+        key = rail_edge_key(*fields[:3])
+        if key in rails:
+            raise BenchError(f"{path}:{number}: edge {fields[1]} to {fields[2]} appears twice")
+        rails[key] = ohms
+    if not rails:
+        raise BenchError(f"rail file {path} holds no edge")
+    return rails
+
+
+def without_rails(wiring):
+    return {key: ohms for key, ohms in wiring.items() if key not in RAIL_PATHS and not RAIL_EDGE.match(key)}
+
+
+def print_rail_shift(ladder, wiring, tap):
+    """Shift of the 512 carry, DNL and INL that the rail networks alone make."""
+    bare = solve(with_wiring(ladder, without_rails(wiring))).tap
+    print(f"carry_512_rail_shift_lsb = {dnl(tap)[511] - dnl(bare)[511]:.5f}")
+    print(f"dnl_rail_shift_lsb = {np.max(np.abs(dnl(tap) - dnl(bare))):.5f}")
+    print(f"inl_rail_shift_lsb = {np.max(np.abs(inl(tap) - inl(bare))):.5f}")
 
 
 # Report
@@ -455,6 +503,8 @@ def report(table, directory, wiring=None):
         # Extraction is capacitance-only, so only the model sees the wiring
         bare = dnl(solve(ladder).tap)[511]
         print(f"carry_512_wiring_shift_lsb = {carry - bare:.5f}")
+        if any(RAIL_EDGE.match(key) for key in wiring):
+            print_rail_shift(ladder, wiring, tap)
     if {0, 511, 512, 1023} <= set(table):
         lsb = (table[1023]["tap"] - table[0]["tap"]) / 1023
         print(f"carry_512_transistor_lsb = {(table[512]['tap'] - table[511]['tap']) / lsb - 1:.5f}")
@@ -741,6 +791,7 @@ def report_model(ladder, wiring, directory, blocks=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ladder and VOUT linearity from operating points and the model")
     parser.add_argument("--wiring", help="CSV of path,ohms added in series before the 1024-code solve")
+    parser.add_argument("--rails", help="CSV of rail,from,to,ohms: the supply rails' networks, with --wiring")
     parser.add_argument("--probes", help="solve from a probe file already written, without simulating")
     parser.add_argument("--blocks", help="with --probes, a folder of block runs already written")
     args = parser.parse_args(argv)
@@ -749,6 +800,10 @@ def main(argv=None):
         directory = Path(os.environ.get("SIGNOFF_DIR", "."))
         directory.mkdir(parents=True, exist_ok=True)
         wiring = read_wiring(args.wiring) if args.wiring else None
+        if args.rails:
+            if not wiring:
+                raise BenchError("--rails needs --wiring")
+            wiring.update(read_rails(args.rails))
         if args.blocks and not args.probes:
             raise BenchError("--blocks needs --probes")
         if args.probes:
@@ -776,7 +831,7 @@ def main(argv=None):
         child = os.times()
         print(f"bench used {child.children_user + child.children_system + time.process_time() - start:.1f} "
               "CPU-seconds")
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -32,6 +32,13 @@ set nmos_fingers 20
 set nmos_width 13.5
 set finger_pitch 0.48
 
+# Supply rails: a metal2 piece under each switch, joined to a metal5 plate
+# through a via stack; the pins sit at the plates' centres
+set rail_height 4.0
+set plate_space 1.6
+set vss_plate_apron 12.0
+set rail_budget 0.5
+
 set out_dir build/layout
 file mkdir $out_dir
 
@@ -507,12 +514,17 @@ set nmos_half_x [expr {$nmos_outline_x / 2.0}]
 set nmos_half_y [expr {$nmos_outline_y / 2.0}]
 set pmos_y [expr {$channel_bottom - 3.0 - $pmos_half_y}]
 set pmos_drain_bar [list [expr {$pmos_y + $pmos_half_y + 0.5}] [expr {$pmos_y + $pmos_half_y + 2.5}]]
-set vref_rail [list [expr {$pmos_y - $pmos_half_y - 2.5}] [expr {$pmos_y - $pmos_half_y - 0.5}]]
-set nmos_y [expr {$pmos_y - $pmos_half_y - 6.0 - $nmos_half_y}]
+set vref_rail [list [expr {$pmos_y - $pmos_half_y - 0.5 - $rail_height}] [expr {$pmos_y - $pmos_half_y - 0.5}]]
+set nmos_y [expr {[lindex $vref_rail 0] - 3.5 - $nmos_half_y}]
 set nmos_drain_bar [list [expr {$nmos_y + $nmos_half_y + 0.5}] [expr {$nmos_y + $nmos_half_y + 2.5}]]
-set vss_rail [list [expr {$nmos_y - $nmos_half_y - 2.5}] [expr {$nmos_y - $nmos_half_y - 0.5}]]
+set vss_rail [list [expr {$nmos_y - $nmos_half_y - 0.5 - $rail_height}] [expr {$nmos_y - $nmos_half_y - 0.5}]]
 set rail_left [expr {[column_x 0] - $stub_half - 3.0}]
 set rail_right [expr {[column_x $last_column] + $stub_half + 3.0}]
+
+# Plates of metal5 over the switch row: VREF over the PMOS devices, VSS
+# over the NMOS devices and below them
+set vref_plate [list [lindex $vref_rail 0] [lindex $pmos_drain_bar 1]]
+set vss_plate [list [expr {[lindex $vss_rail 0] - $vss_plate_apron}] [expr {[lindex $vref_rail 0] - $plate_space}]]
 
 # Unit end stubs
 set end_ohms [dict create]
@@ -586,7 +598,9 @@ foreach {quad path outer outer_role centre centre_role to} $quads {
     add_ohms $path [expr {[parallel $first $second] + [dict get $end_ohms $c4]}]
 }
 
-# Ring ties: the dummy columns down to the VSS bus and on to the VSS rail
+# Ring ties: the dummy columns down to the VSS bus
+# The bus reaches the VSS plate only through the shunt's strap, so no
+# switch current flows in it.
 foreach column [list 0 $last_column] {
     set x [column_x $column]
     set bar_top [expr {$y0 - $head_inner}]
@@ -597,11 +611,6 @@ foreach column [list 0 $last_column] {
     stub $x $bar_top $t1
     stub_vias $x [expr {$bar_bottom - 0.2}] [expr {$t2 + 0.2}]
     track_via $x VSS
-    lassign $vss_rail v1 v2
-    rect metal3 [expr {$x - $stub_half}] $v1 [expr {$x + $stub_half}] $t1
-    rect metal4 [expr {$x - $stub_half}] $v1 [expr {$x + $stub_half}] $t1
-    rect via3 [expr {$x - $stub_half + 0.05}] [expr {$v2 + 0.2}] [expr {$x + $stub_half - 0.05}] [expr {$t1 - 0.2}]
-    rect via2 [expr {$x - $stub_half + 0.05}] [expr {$v1 + 0.1}] [expr {$x + $stub_half - 0.05}] [expr {$v2 - 0.1}]
 }
 
 # Switch device with finger straps: drains up to a bar, sources down to a rail
@@ -639,7 +648,71 @@ proc switch_device {cell x y fingers width half_x half_y drain_bar source_rail g
         [expr {$x - $span}] [expr {$y + $width/2.0 - 0.2}]
 }
 
+# Rail pieces under the switches with their via stacks to the plates
+# Each returns the branch from its plate to the device's source stripes:
+# the stack, the spread from the plate into the stack, and the metal2
+# piece from the stack to the stripes.
+proc stack {x1 y1 x2 y2} {
+    foreach layer {metal3 metal4} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    set inset 0.15
+    foreach via {via2 via3 via4} {
+        rect $via [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+    set width [expr {$x2 - $x1 - 2*$inset}]
+    set height [expr {$y2 - $y1 - 2*$inset}]
+    return [expr {[via_ohms via2 $width $height] + [via_ohms via3 $width $height] + [via_ohms via4 $width $height]}]
+}
+
+proc spread_ohms {plate_height width} {
+    global sheet
+    return [expr {[dict get $sheet metal5] / acos(-1) * log(max(1.0, $plate_height / $width))}]
+}
+
+proc pmos_rail {x} {
+    global vref_rail vref_plate pmos_half_x stub_half rail_height sheet pmos_fingers finger_pitch
+    lassign $vref_rail r1 r2
+    set x1 [expr {$x - $pmos_half_x}]
+    set x2 [expr {$x + $pmos_half_x}]
+    rect metal2 $x1 $r1 $x2 $r2
+
+    # a stack each side of the switch node strap, 0.4 um clear of it as wide metal3 and metal4 need
+    set gap [expr {$stub_half + 0.45}]
+    set left [stack $x1 $r1 [expr {$x - $gap}] $r2]
+    set right [stack [expr {$x + $gap}] $r1 $x2 $r2]
+    set wing [expr {$x - $gap - $x1}]
+    set ohms [parallel $left $right]
+    set ohms [expr {$ohms + [spread_ohms [expr {[lindex $vref_plate 1] - [lindex $vref_plate 0]}] [expr {2*$wing}]]}]
+
+    # up through each wing's piece, and across under the strap for the middle stripes
+    set m2 [dict get $sheet metal2]
+    set span [expr {$pmos_fingers * $finger_pitch / 2.0}]
+    set stripes 0
+    set middle 0
+    for {set i 0} {$i <= $pmos_fingers} {incr i 2} {
+        incr stripes
+        if {abs(-$span + $i * $finger_pitch) < $gap} {
+            incr middle
+        }
+    }
+    set ohms [expr {$ohms + $m2 * $rail_height / (3.0 * 2 * $wing) + $m2 * $gap / $rail_height * $middle / $stripes}]
+    return $ohms
+}
+
+proc nmos_rail {x} {
+    global vss_rail vss_plate nmos_half_x rail_height sheet
+    lassign $vss_rail r1 r2
+    set x1 [expr {$x - $nmos_half_x}]
+    set x2 [expr {$x + $nmos_half_x}]
+    rect metal2 $x1 $r1 $x2 $r2
+    set ohms [stack $x1 $r1 $x2 $r2]
+    set ohms [expr {$ohms + [spread_ohms [expr {[lindex $vss_plate 1] - [lindex $vss_plate 0]}] [expr {$x2 - $x1}]]}]
+    return [expr {$ohms + [dict get $sheet metal2] * $rail_height / (3.0 * ($x2 - $x1))}]
+}
+
 # Switches, one pair a leg under its switch end
+set rail_taps [dict create vref {} vss {}]
 dict for {column end} $ends {
     lassign $end net path role
     if {$role ne "switch"} {
@@ -651,6 +724,9 @@ dict for {column end} $ends {
         $pmos_drain_bar $vref_rail GP$bit
     switch_device $nmos_cell $x $nmos_y $nmos_fingers $nmos_width $nmos_half_x $nmos_half_y \
         $nmos_drain_bar $vss_rail GN$bit
+    set leg [expr {$bit eq "T" ? "legT" : "leg$bit"}]
+    dict set rail_taps vref $leg [list $x [pmos_rail $x]]
+    dict set rail_taps vss $leg [list $x [nmos_rail $x]]
 
     # switch node strap over the PMOS to the NMOS drain bar
     lassign $pmos_drain_bar d1 d2
@@ -664,12 +740,32 @@ dict for {column end} $ends {
     mark $net metal2 [expr {$x - $span}] [expr {$d1 + 0.5}] [expr {$x - $span + 1.0}] [expr {$d2 - 0.5}]
 }
 
-# Rails
-lassign $vref_rail v1 v2
-rect metal2 $rail_left $v1 $rail_right $v2
-mark VREF metal2 [expr {$rail_left + 0.2}] [expr {$v1 + 0.5}] [expr {$rail_left + 1.2}] [expr {$v2 - 0.5}] 1
-lassign $vss_rail v1 v2
-rect metal2 $rail_left $v1 $rail_right $v2
+# Shunt's return: its ground stub goes on down past the VSS bus to the VSS plate
+dict for {column end} $ends {
+    if {[lindex $end 2] ne "ground"} {
+        continue
+    }
+    set x [column_x $column]
+    lassign [dict get $track_y VSS] t1 t2
+    lassign $vss_plate p1 p2
+    set s1 [expr {$p2 - 6.0}]
+    stub $x $t1 $s1
+    stub_vias $x [expr {$t1 - 0.2}] [expr {$s1 + 0.2}]
+    rect via4 [expr {$x - $stub_half + 0.15}] [expr {$s1 + 0.15}] [expr {$x + $stub_half - 0.15}] [expr {$p2 - 0.15}]
+    set ohms [expr {[stub_ohms [expr {[track_middle VSS] - ($s1 + $p2) / 2.0}]] \
+        + [via_ohms via4 [expr {2*$stub_half - 0.3}] [expr {$p2 - $s1 - 0.3}]] \
+        + [spread_ohms [expr {$p2 - $p1}] [expr {2*$stub_half}]]}]
+    dict set rail_taps vss shunt [list $x $ohms]
+}
+
+# Plates and pins
+set pin_x [expr {($rail_left + $rail_right) / 2.0}]
+foreach {net plate} [list VREF $vref_plate VSS $vss_plate] {
+    lassign $plate p1 p2
+    rect metal5 $rail_left $p1 $rail_right $p2
+    set middle [expr {($p1 + $p2) / 2.0}]
+    mark $net metal5 [expr {$pin_x - 0.5}] [expr {$middle - 0.5}] [expr {$pin_x + 0.5}] [expr {$middle + 0.5}] 1
+}
 
 # Estimate the straps past the switch node: NMOS drain strap and finger straps
 lassign $pmos_drain_bar d1 d2
@@ -680,6 +776,41 @@ set nmos_extra [expr {$upper_sheet * (($d1 + $d2) - ($n1 + $n2)) / 2.0 / (2*$stu
 set strap_sheet [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $sheet metal2])}]
 set pmos_straps [expr {2 * $strap_sheet * $pmos_width / 0.26 / 3.0 / ($pmos_fingers / 2.0)}]
 set nmos_straps [expr {2 * $strap_sheet * $nmos_width / 0.26 / 3.0 / ($nmos_fingers / 2.0)}]
+
+# Rail networks: the plate as a chain through its taps, with the pin at
+# the plate's centre, then each tap's branch down to its device
+set rail_edges {}
+set rail_paths [dict create]
+foreach {rail plate} [list vref $vref_plate vss $vss_plate] {
+    set height [expr {[lindex $plate 1] - [lindex $plate 0]}]
+    set taps [dict get $rail_taps $rail]
+    foreach side {-1 1} {
+        set chain {}
+        dict for {branch tap} $taps {
+            set offset [expr {$side * ([lindex $tap 0] - $pin_x)}]
+            if {$offset > 0} {
+                lappend chain [list $offset $branch [lindex $tap 1]]
+            }
+        }
+        set from pin
+        set along 0.0
+        set at 0.0
+        foreach tap [lsort -real -index 0 $chain] {
+            lassign $tap offset branch ohms
+            set plate_ohms [expr {[dict get $sheet metal5] * ($offset - $at) / $height}]
+            lappend rail_edges [list $rail $from plate_$branch $plate_ohms]
+            lappend rail_edges [list $rail plate_$branch $branch $ohms]
+            set along [expr {$along + $plate_ohms}]
+            dict set rail_paths ${rail}_rail_$branch [expr {$along + $ohms}]
+            set from plate_$branch
+            set at $offset
+        }
+    }
+}
+
+if {[dict size $rail_paths] != [dict size [dict get $rail_taps vref]] + [dict size [dict get $rail_taps vss]]} {
+    error "a rail tap sits under its pin"
+}
 
 # Wiring table and the rung check
 set csv [open $out_dir/ladder_wiring.csv w]
@@ -692,18 +823,39 @@ for {set k 1} {$k <= 9} {incr k} {
     lappend paths rung$k
 }
 lappend paths shunt
-puts [format "%-8s %8s" path ohms]
+foreach rail {vref vss} {
+    foreach bit {0 1 2 3 4 5 6 7 8 9 T} {
+        lappend paths ${rail}_rail_leg$bit
+    }
+}
+lappend paths vss_rail_shunt
+set wiring [dict merge $wiring $rail_paths]
+
+# The NMOS drain strap up to the switch node is in series with each ground switch
+foreach bit {0 1 2 3 4 5 6 7 8 9 T} {
+    lappend paths nmos_drain_leg$bit
+    dict set wiring nmos_drain_leg$bit $nmos_extra
+}
+puts [format "%-16s %8s" path ohms]
 foreach path $paths {
     if {![dict exists $wiring $path]} {
         error "no wiring recorded for $path"
     }
     set ohms [dict get $wiring $path]
-    puts [format "%-8s %8.3f" $path $ohms]
+    puts [format "%-16s %8.3f" $path $ohms]
     puts $csv [format "%s,%.4f" $path $ohms]
 }
 close $csv
+
+# Rail networks for the model
+set csv [open $out_dir/ladder_rails.csv w]
+puts $csv "rail,from,to,ohms"
+foreach edge $rail_edges {
+    lassign $edge rail from to ohms
+    puts $csv [format "%s,%s,%s,%.5f" $rail $from $to $ohms]
+}
+close $csv
 puts [format "switch straps inside the devices: pmos %.3f ohm, nmos %.3f ohm" $pmos_straps $nmos_straps]
-puts [format "nmos drain beyond the switch node: %.3f ohm" $nmos_extra]
 
 set failures 0
 for {set k 1} {$k <= 9} {incr k} {
@@ -726,6 +878,14 @@ puts [format "leg spread %.3f ohm %s" $leg_spread $verdict]
 if {$verdict ne "ok"} {
     incr failures
 }
+dict for {path ohms} $rail_paths {
+    if {$ohms > $rail_budget} {
+        puts [format "%s %.3f ohm over the rail budget of %.2f ohm FAIL" $path $ohms $rail_budget]
+        incr failures
+    }
+}
+set worst [tcl::mathfunc::max {*}[dict values $rail_paths]]
+puts [format "rail paths at most %.3f ohm against %.2f ohm" $worst $rail_budget]
 if {$failures} {
     puts "wiring check failed on $failures paths"
     exit 1

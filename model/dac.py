@@ -12,11 +12,11 @@ from model.ladder import (
     BITS,
     INL_FIRST_CODE,
     RUNGS,
-    WIRING_PATHS,
     Ladder,
     dnl,
     inl,
     solve,
+    unknown_wiring_paths,
     with_wiring,
     worst,
 )
@@ -113,8 +113,8 @@ def read_buffer(record):
 
 def read_wiring(record):
     wiring = record.get("wiring", {})
-    if not isinstance(wiring, dict) or set(wiring) - set(WIRING_PATHS):
-        raise ParameterError("wiring is not a map of known paths")
+    if not isinstance(wiring, dict) or unknown_wiring_paths(wiring):
+        raise ParameterError("wiring is not a map of known paths and rail edges")
     return {path: number(wiring, path, "wiring") for path in wiring}
 
 

@@ -1,6 +1,7 @@
 """R-2R ladder nodal model."""
 
-from dataclasses import dataclass, replace
+import re
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -21,7 +22,34 @@ WIRING_PATHS = (
     + ["legT"]
     + [f"rung{k}" for k in range(1, RUNGS + 1)]
     + ["shunt"]
+    + [f"nmos_drain_leg{k}" for k in range(BITS)]
+    + ["nmos_drain_legT"]
 )
+
+# Supply rails: a resistor network from each rail's pin to the branches
+# that draw on it. A node named after a branch is where that branch
+# attaches; the VREF pin sits behind the reference and the VSS pin is ground.
+RAILS = ("vref", "vss")
+RAIL_PIN = "pin"
+RAIL_BRANCHES = {
+    "vref": [f"leg{k}" for k in range(BITS)] + ["legT"],
+    "vss": [f"leg{k}" for k in range(BITS)] + ["legT", "shunt"],
+}
+RAIL_PATHS = [f"{rail}_rail_{branch}" for rail in RAILS for branch in RAIL_BRANCHES[rail]]
+RAIL_EDGE = re.compile(r"^(vref|vss):([a-z0-9_]+)>([a-z0-9_]+)$")
+
+# A rail path row must agree with its network within this
+RAIL_PATH_TOLERANCE = 1e-3
+
+
+def rail_edge_key(rail, start, end):
+    return f"{rail}:{start}>{end}"
+
+
+def unknown_wiring_paths(wiring):
+    """Keys that are neither a series path, a rail path nor a rail edge."""
+    return sorted(key for key in wiring if key not in WIRING_PATHS and key not in RAIL_PATHS
+                  and not RAIL_EDGE.match(key))
 
 
 @dataclass
@@ -36,6 +64,7 @@ class Ladder:
     termination_nmos: float
     vref: float = 1.2
     source_resistance: float = 2.0
+    rails: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("leg", "pmos", "nmos"):
@@ -74,6 +103,7 @@ class Ladder:
             "termination_nmos": float(self.termination_nmos),
             "vref": float(self.vref),
             "source_resistance": float(self.source_resistance),
+            "rails": {key: float(value) for key, value in self.rails.items()},
         }
 
     @classmethod
@@ -82,12 +112,21 @@ class Ladder:
 
 
 def with_wiring(ladder, wiring=None):
-    """Ladder with wiring resistance added in series with each leg, rung and the shunt."""
+    """Ladder with wiring added: series paths on each leg, rung, shunt and ground switch, and the rail networks."""
     if not wiring:
         return ladder
-    unknown = sorted(set(wiring) - set(WIRING_PATHS))
+    unknown = unknown_wiring_paths(wiring)
     if unknown:
         raise ValueError(f"unknown wiring paths: {', '.join(unknown)}")
+    rails = {key: ohms for key, ohms in wiring.items() if RAIL_EDGE.match(key)}
+    paths = [path for path in RAIL_PATHS if path in wiring]
+    if paths and not rails:
+        raise ValueError(f"rail paths ({', '.join(paths)}) come without their rail network")
+    for path in paths:
+        rail, branch = path.split("_rail_")
+        network = rail_path(rails, rail, branch)
+        if abs(network - wiring[path]) > RAIL_PATH_TOLERANCE:
+            raise ValueError(f"{path} is {wiring[path]:.4f} ohm but its network gives {network:.4f} ohm")
     leg = ladder.leg + np.array([wiring.get(f"leg{k}", 0.0) for k in range(BITS)])
     metal = ladder.rung_metal + np.array([wiring.get(f"rung{k}", 0.0) for k in range(1, RUNGS + 1)])
     return replace(
@@ -96,7 +135,50 @@ def with_wiring(ladder, wiring=None):
         termination=ladder.termination + wiring.get("legT", 0.0),
         rung_metal=metal,
         shunt=ladder.shunt + wiring.get("shunt", 0.0),
+        nmos=ladder.nmos + np.array([wiring.get(f"nmos_drain_leg{k}", 0.0) for k in range(BITS)]),
+        termination_nmos=ladder.termination_nmos + wiring.get("nmos_drain_legT", 0.0),
+        rails={**ladder.rails, **rails},
     )
+
+
+# Rail networks
+
+
+def rail_edges(rails, rail):
+    """Edges (start, end, ohms) of one rail."""
+    edges = []
+    for key, ohms in rails.items():
+        match = RAIL_EDGE.match(key)
+        if not match:
+            raise ValueError(f"{key} is not a rail edge")
+        if match.group(1) == rail:
+            if not ohms > 0:
+                raise ValueError(f"rail edge {key} of {ohms} ohm")
+            edges.append((match.group(2), match.group(3), float(ohms)))
+    return edges
+
+
+def rail_nodes(rails, rail):
+    """The rail's nodes other than its pin, in a fixed order."""
+    nodes = sorted({node for edge in rail_edges(rails, rail) for node in edge[:2]} - {RAIL_PIN})
+    return nodes
+
+
+def rail_path(rails, rail, branch):
+    """Resistance from the pin to a branch through a tree of edges."""
+    parent = {}
+    for start, end, ohms in rail_edges(rails, rail):
+        if end in parent:
+            raise ValueError(f"{rail} rail node {end} has two feeds, so it is no tree")
+        parent[end] = (start, ohms)
+    total, node, steps = 0.0, branch, 0
+    while node != RAIL_PIN:
+        if node not in parent or steps > len(parent):
+            raise ValueError(f"{rail} rail has no path from its pin to {branch}")
+        node, ohms = parent[node]
+        total += ohms
+        steps += 1
+    return total
 
 
 def code_bits(codes=None):
@@ -140,7 +222,9 @@ def rung(ladder):
 
 
 def stamp(matrix, a, b, conductance):
-    """Conductance between nodes a and b; b None is ground."""
+    """Conductance between nodes a and b; either None is ground."""
+    if a is None:
+        a, b = b, a
     matrix[..., a, a] += conductance
     if b is not None:
         matrix[..., b, b] += conductance
@@ -148,23 +232,44 @@ def stamp(matrix, a, b, conductance):
         matrix[..., b, a] -= conductance
 
 
+def rail_index(ladder):
+    """Node index of every rail node: the VREF pin is PIN, the VSS pin ground (None)."""
+    index = {("vref", RAIL_PIN): PIN, ("vss", RAIL_PIN): None}
+    for rail in RAILS:
+        for node in rail_nodes(ladder.rails, rail):
+            index[(rail, node)] = BITS + 1 + len(index) - 2
+    return index
+
+
+def attach(index, rail, branch):
+    """Where a branch meets its rail: its own node when the network has one, else the pin."""
+    return index.get((rail, branch), index[(rail, RAIL_PIN)])
+
+
 def nodal_system(ladder, bits):
-    """G v = i over the pin and N0..N9 for every code; N9 is TAP."""
+    """G v = i over the pin, N0..N9 and the rail nodes for every code; N9 is TAP."""
     count = len(bits)
-    matrix = np.zeros((count, BITS + 1, BITS + 1))
-    current = np.zeros((count, BITS + 1))
+    index = rail_index(ladder)
+    size = BITS + 1 + len(index) - 2
+    matrix = np.zeros((count, size, size))
+    current = np.zeros((count, size))
+
+    # rail networks
+    for rail in RAILS:
+        for start, end, ohms in rail_edges(ladder.rails, rail):
+            stamp(matrix, index[(rail, start)], index[(rail, end)], 1 / ohms)
 
     # rungs and the two grounded branches
     for k, resistance in enumerate(rung(ladder), start=1):
         stamp(matrix, k, k + 1, 1 / resistance)
-    stamp(matrix, 1, None, 1 / termination_path(ladder))
-    stamp(matrix, TAP, None, 1 / ladder.shunt)
+    stamp(matrix, 1, attach(index, "vss", "legT"), 1 / termination_path(ladder))
+    stamp(matrix, TAP, attach(index, "vss", "shunt"), 1 / ladder.shunt)
 
-    # legs, to the pin when the bit is set and to ground when it is clear
+    # legs, to VREF when the bit is set and to VSS when it is clear
     leg = 1 / leg_path(ladder, bits)
     for k in range(BITS):
-        stamp(matrix, k + 1, PIN, np.where(bits[:, k], leg[:, k], 0.0))
-        stamp(matrix, k + 1, None, np.where(bits[:, k], 0.0, leg[:, k]))
+        stamp(matrix, k + 1, attach(index, "vref", f"leg{k}"), np.where(bits[:, k], leg[:, k], 0.0))
+        stamp(matrix, k + 1, attach(index, "vss", f"leg{k}"), np.where(bits[:, k], 0.0, leg[:, k]))
 
     # reference behind its source resistance; with none the pin is held at VREF
     if ladder.source_resistance > 0:
@@ -199,14 +304,25 @@ def solve(ladder, codes=None):
     matrix, current = nodal_system(ladder, bits)
     voltage = np.linalg.solve(matrix, current[..., None])[..., 0]
     pin = voltage[:, PIN]
-    node = voltage[:, 1:]
+    node = voltage[:, 1:BITS + 1]
+
+    # supply at each branch's end of its rail
+    index = rail_index(ladder)
+
+    def rail_voltage(rail, branch):
+        where = attach(index, rail, branch)
+        return np.zeros(len(codes)) if where is None else voltage[:, where]
+
+    high = np.stack([rail_voltage("vref", f"leg{k}") for k in range(BITS)], axis=1)
+    low = np.stack([rail_voltage("vss", f"leg{k}") for k in range(BITS)], axis=1)
+    termination_low = rail_voltage("vss", "legT")
 
     # switch nodes from each leg's current
-    supply = np.where(bits, pin[:, None], 0.0)
+    supply = np.where(bits, high, low)
     leg_current = (supply - node) / leg_path(ladder, bits)
-    switch = np.where(bits, pin[:, None] - leg_current * ladder.pmos, -leg_current * ladder.nmos)
-    termination_current = node[:, 0] / termination_path(ladder)
-    termination_switch = termination_current * ladder.termination_nmos
+    switch = supply - leg_current * switch_resistance(ladder, bits)
+    termination_current = (node[:, 0] - termination_low) / termination_path(ladder)
+    termination_switch = termination_low + termination_current * ladder.termination_nmos
 
     # rung middles between poly and metal
     left = node[:, :RUNGS]
