@@ -423,7 +423,7 @@ def read_wiring(path):
 
 
 RAIL_HEADER = ["rail", "from", "to", "ohms"]
-RAIL_NODE = re.compile(r"^[a-z0-9_]+$")
+RAIL_NODE = re.compile(r"^[A-Za-z0-9_]+$")
 
 
 def read_rails(path):
@@ -451,6 +451,20 @@ def read_rails(path):
     if not rails:
         raise BenchError(f"rail file {path} holds no edge")
     return rails
+
+
+def read_model_wiring(wiring_path=None, rails_path=None):
+    """Every wiring resistance the model adds: the series paths and the rails' networks."""
+    if rails_path and not wiring_path:
+        raise BenchError("a rail file needs its wiring file")
+    if not wiring_path:
+        return None
+    wiring = read_wiring(wiring_path)
+    if rails_path:
+        wiring.update(read_rails(rails_path))
+    elif any(path in wiring for path in RAIL_PATHS):
+        raise BenchError(f"wiring file {wiring_path} lists rail paths, so the rails' network file must be given")
+    return wiring
 
 
 def without_rails(wiring):
@@ -799,11 +813,7 @@ def main(argv=None):
         start = time.process_time()
         directory = Path(os.environ.get("SIGNOFF_DIR", "."))
         directory.mkdir(parents=True, exist_ok=True)
-        wiring = read_wiring(args.wiring) if args.wiring else None
-        if args.rails:
-            if not wiring:
-                raise BenchError("--rails needs --wiring")
-            wiring.update(read_rails(args.rails))
+        wiring = read_model_wiring(args.wiring, args.rails)
         if args.blocks and not args.probes:
             raise BenchError("--blocks needs --probes")
         if args.probes:

@@ -36,7 +36,7 @@ RAIL_BRANCHES = {
     "vss": [f"leg{k}" for k in range(BITS)] + ["legT", "shunt"],
 }
 RAIL_PATHS = [f"{rail}_rail_{branch}" for rail in RAILS for branch in RAIL_BRANCHES[rail]]
-RAIL_EDGE = re.compile(r"^(vref|vss):([a-z0-9_]+)>([a-z0-9_]+)$")
+RAIL_EDGE = re.compile(r"^(vref|vss):([A-Za-z0-9_]+)>([A-Za-z0-9_]+)$")
 
 # A rail path row must agree with its network within this
 RAIL_PATH_TOLERANCE = 1e-3
@@ -119,6 +119,8 @@ def with_wiring(ladder, wiring=None):
     if unknown:
         raise ValueError(f"unknown wiring paths: {', '.join(unknown)}")
     rails = {key: ohms for key, ohms in wiring.items() if RAIL_EDGE.match(key)}
+    for rail in RAILS:
+        rail_edges(rails, rail)
     paths = [path for path in RAIL_PATHS if path in wiring]
     if paths and not rails:
         raise ValueError(f"rail paths ({', '.join(paths)}) come without their rail network")
