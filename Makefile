@@ -1,7 +1,14 @@
 # dac10 build and check targets
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# Python runs from a virtual environment under build/, so that any Python 3
+# serves, one that refuses installs outside an environment too. The benches
+# that signoff starts call python3, so the environment leads PATH.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dac10.toml
 
 # Every configuration in signoff/, which the limits files are not: each is included by one
@@ -11,12 +18,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: packages logic layout
 
-# Install the Python packages
+# Install the Python packages into the environment
 # The stamp keeps a second make from running pip again.
-packages: build/packages.stamp
+packages: $(VENV)/packages.stamp
 
-build/packages.stamp: requirements.txt
-	mkdir -p $(dir $@)
+$(VENV)/packages.stamp: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV) || { echo "error: $(BASE_PYTHON) cannot make a virtual environment; on Debian install python3-venv"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -76,7 +84,7 @@ figures: packages logic layout
 	$(PYTHON) scripts/plot_blocks.py build/layout doc/figures/drawn_blocks.png
 
 # Run the shortest bench of each block at the crossings of the ranges, outside CI
-crossings: logic layout
+crossings: packages logic layout
 	bash scripts/crossings.sh
 
 # Unit tests of the project's own measurement code and logic
@@ -118,13 +126,13 @@ SWEEP_JOBS ?= 2
 SWEEP_CODE_SAMPLES ?= 2
 
 # DNL and INL of 200 mismatch samples at the corner that held the worst DNL
-sweep-dnl: logic layout
+sweep-dnl: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_hot --samples 200 -j $(SWEEP_JOBS) --out $(SWEEPS)/linearity_ff_hot_200; \
 	$(PYTHON) scripts/sweep_table.py linearity $(SWEEPS)/linearity_ff_hot_200 doc/sweeps/linearity_ff_hot_200.md \
 	  --command "make sweep-dnl SWEEP_JOBS=$(SWEEP_JOBS)" --status $$?
 
 # Transistor core at every code against the model, at typical
-sweep-codes: logic layout
+sweep-codes: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --samples $(SWEEP_CODE_SAMPLES) --at sweep=1 -j $(SWEEP_JOBS) --out $(SWEEPS)/codes_tt; \
 	$(PYTHON) scripts/sweep_table.py codes $(SWEEPS)/codes_tt doc/sweeps/codes_tt.md \
 	  --command "make sweep-codes SWEEP_JOBS=$(SWEEP_JOBS) SWEEP_CODE_SAMPLES=$(SWEEP_CODE_SAMPLES)" --status $$? --samples $(SWEEP_CODE_SAMPLES)
