@@ -33,6 +33,7 @@ logic: build/rtl/dac_logic.vvp
 
 build/rtl/dac_logic.vvp: rtl/dac_logic.sv rtl/dac_logic_cosim.sv
 	mkdir -p $(dir $@)
+	@iverilog -V 2>&1 | head -1 | grep -q 'version 13\.' || { echo "error: $$(command -v iverilog) is not Icarus Verilog 13, whose runtime ngspice's d_cosim loads; put Icarus 13 first on PATH"; exit 1; }
 	iverilog -g2012 -Wall -s dac_logic_cosim -o $@ $^
 
 # Draw the ladder array and check its wiring
