@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from plot_layout import add_text_chunk, check_layout, render  # noqa: E402
 
-BLOCKS = ("vs_replica", "vs_ota", "buffer", "trim_dac")
+BLOCKS = ("vs_replica", "vs_ota", "buffer", "trim_dac", "switch_driver", "bias", "test_mux")
+COLUMNS = 4
 
 
 def main(argv=None):
@@ -38,12 +39,14 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Place them in a two by two grid, each with its size
-    figure, axes = plt.subplots(2, 2, figsize=(8, 6.5))
+    # Place them in a grid, each with its size
+    rows = -(-len(panels) // COLUMNS)
+    figure, axes = plt.subplots(rows, COLUMNS, figsize=(11, 3.4 * rows), squeeze=False)
+    for axis in axes.flat:
+        axis.set_axis_off()
     for axis, (block, box, image) in zip(axes.flat, panels):
         axis.imshow(mpimg.imread(image))
         axis.set_title(f"{block}, {box.width():.0f} um x {box.height():.0f} um", fontsize=10)
-        axis.set_axis_off()
     figure.suptitle("Drawn blocks (Magic layout, each to its own scale)", fontsize=11)
     figure.tight_layout()
     output = pathlib.Path(args.png)

@@ -13,8 +13,8 @@ def write_gds(path, cell_name, width, height):
     layout.write(str(path))
 
 
-def test_four_blocks_make_one_figure(tmp_path):
-    print("rendering four made-up blocks")
+def test_every_block_makes_one_figure(tmp_path):
+    print(f"rendering {len(BLOCKS)} made-up blocks")
     for number, block in enumerate(BLOCKS):
         write_gds(tmp_path / f"{block}.gds", block, 50 + 20 * number, 40)
     output = tmp_path / "blocks.png"
