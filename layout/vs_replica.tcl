@@ -1,39 +1,57 @@
 # VS replica and half-reference divider
 
+source layout/lib/channels.tcl
+
+# Sheet resistance in ohm per square and cut resistance in ohm, from the
+# kit's Magic extraction tables; cut rules are border, size and space in um
+set sheet [dict create metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047]
+set cut_rule [dict create \
+    via1 {0.055 0.15 0.17 4.5} \
+    via2 {0.04 0.2 0.2 3.41} \
+    via3 {0.06 0.2 0.2 3.41}]
+set strap_sheet [expr {1.0 / (1.0/[dict get $sheet metal1] + 1.0/[dict get $sheet metal2])}]
+
 # Geometry in um
 set column_pitch 6.21
 set segment_width 5.73
 set string_length 114.87
 set divider_length 351.82
-set head_half 2.845
-set stub_half 0.4
 set track_space 0.8
-set riser_half 0.6
+set device_gap 6.5
+set stripe_pitch 0.48
 
-# The replica current runs through A, B, VREF and VSS, so their tracks,
-# stubs and vias are wide: every ohm there adds to a finger's resistance.
+# The replica current runs through A, B, VREF and VSS, so their tracks are wide.
 set wide_nets {A B VREF VSS}
 proc track_width {net} {
     global wide_nets
     return [expr {$net in $wide_nets ? 3.0 : 1.0}]
 }
-proc stub_half_width {net} {
-    global wide_nets
-    return [expr {$net in $wide_nets ? 1.0 : 0.6}]
+
+# Count the cuts that Magic puts in a contact area
+proc cuts {via width height} {
+    global cut_rule
+    lassign [dict get $cut_rule $via] border size space
+    set nx [expr {int(floor(($width - 2*$border + $space) / ($size + $space)))}]
+    set ny [expr {int(floor(($height - 2*$border + $space) / ($size + $space)))}]
+    if {$nx < 1 || $ny < 1} {
+        error "contact $via of $width x $height um holds no cut"
+    }
+    return [expr {$nx * $ny}]
+}
+proc via_ohms {via width height} {
+    global cut_rule
+    return [expr {[lindex [dict get $cut_rule $via] 3] / [cuts $via $width $height]}]
+}
+proc sheet_ohms {layer length width} {
+    global sheet
+    return [expr {[dict get $sheet $layer] * abs($length) / $width}]
 }
 
-set out_dir build/layout
-file mkdir $out_dir
-
-source layout/lib/draw.tcl
-source layout/lib/channels.tcl
-
-proc outline {cell} {
-    place $cell 0 0
-    set size [box size]
-    delete
-    select clear
-    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+# Wiring of the replica fingers, one table per finger
+set wiring [dict create prep {} nrep {}]
+proc add_ohms {finger part ohms} {
+    global wiring
+    dict set wiring $finger [concat [dict get $wiring $finger] [list $part $ohms]]
 }
 
 # Generate the device cells
@@ -43,10 +61,6 @@ set string_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 
     w $segment_width l $string_length guard 0 nx 1]
 set divider_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w $segment_width l $divider_length guard 0 nx 1]
-proc mos {type w l nf} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-        w $w l $l nf $nf guard 1 topc 1 botc 1 viagl 0 viagr 0 viagt 0 viagb 0]
-}
 set sizes [dict create \
     prep {pfet_01v8 30 0.15 3} \
     pdummy {pfet_01v8 30 0.15 1} \
@@ -57,12 +71,10 @@ set sizes [dict create \
     nswitch {nfet_01v8 20 0.5 1}]
 set cells [dict create]
 dict for {key size} $sizes {
-    dict set cells $key [mos {*}$size]
+    dict set cells $key [mos_cell {*}$size]
 }
 
-cellname create vs_replica
-load vs_replica
-snap internal
+start_cell vs_replica
 
 set outlines [dict create]
 dict for {key cell} $cells {
@@ -71,393 +83,655 @@ dict for {key cell} $cells {
 lassign [outline $string_cell] check string_height
 lassign [outline $divider_cell] check divider_height
 
-# Channel pins: channel -> list of {net x side}, side "near" for the
-# resistor heads and "far" for device stubs
-set pins [dict create bottom {} string_top {} divider_top {}]
-proc pin {channel net x side} {
-    global pins
-    dict lappend pins $channel [list $net $x $side]
-}
-
-# Resistor rows
-# A segment's head metal runs from l/2 - 0.025 to l/2 + 2.02 about its centre.
-proc head {length} {
-    return [list [expr {$length / 2.0 - 0.025}] [expr {$length / 2.0 + 2.02}]]
-}
 proc column_x {x0 column} {
     global column_pitch segment_width
     return [expr {$x0 + $column * $column_pitch + $segment_width / 2.0}]
 }
 
-# Interdigitate two halves: the pattern alternates from the left and is
-# mirrored about the centre, so both halves share one centroid.
-proc halves {count} {
-    set pattern {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i < $count / 2} {
-            lappend pattern [expr {$i % 2}]
+# Head metal of a segment, from its centre: inner and outer edge
+proc head {length} {
+    return [list [expr {$length / 2.0 - 0.025}] [expr {$length / 2.0 + 2.02}]]
+}
+
+# String: three rows of seventeen places, dummy columns at the row ends and a
+# dummy at the centre place
+# The halves (a and b) have the same centroid in x and y: most places pair with
+# the place mirrored through the centre, and three pairs are split between the
+# halves so that each half holds 25 units.
+set string_pattern {
+    {b a b a b a b b a a b a b a b a b}
+    {a b a b a b a a - b a b a b a b a}
+    {b a b a b a b a b a b a b a b a b}
+}
+set string_columns 19
+set centre 9
+set sums [dict create a {0 0 0} b {0 0 0}]
+for {set r 0} {$r < 3} {incr r} {
+    for {set c 1} {$c <= 17} {incr c} {
+        set half [lindex $string_pattern $r [expr {$c - 1}]]
+        if {$half eq "-"} {
+            continue
+        }
+        lassign [dict get $sums $half] n sx sy
+        dict set sums $half [list [expr {$n + 1}] [expr {$sx + $c}] [expr {$sy + $r}]]
+    }
+}
+if {[dict get $sums a] ne [dict get $sums b]} {
+    error "string halves differ: [dict get $sums a] against [dict get $sums b]"
+}
+
+# Stages: each half's places in order of row, then distance from the centre
+# column, five units a stage. Half a runs from A (stage 0) to M, half b from B
+# (stage 0) to M, so A and B sit in the bottom row beside the fingers.
+set nodes [dict create \
+    a {A SA_1 SA_2 SA_3 SA_4 M} \
+    b {B SB_4 SB_3 SB_2 SB_1 M}]
+set places [dict create a {} b {}]
+for {set r 0} {$r < 3} {incr r} {
+    for {set c 1} {$c <= 17} {incr c} {
+        set half [lindex $string_pattern $r [expr {$c - 1}]]
+        if {$half ne "-"} {
+            dict lappend places $half [list $r [expr {abs($c - $centre)}] $c]
+        }
+    }
+}
+# A node faces channel r (below row r) when its index is even and the row is
+# even, so that every node sits in channels of one parity.
+set units [dict create]
+foreach half {a b} {
+    set order [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 [dict get $places $half]]]]
+    set index 0
+    foreach place $order {
+        lassign $place r distance c
+        set stage [expr {$index / 5}]
+        set here [lindex [dict get $nodes $half] $stage]
+        set next [lindex [dict get $nodes $half] [expr {$stage + 1}]]
+        if {($stage % 2 == 0) == ($r % 2 == 0)} {
+            dict set units $r,$c [list $here $next]
         } else {
-            lappend pattern [expr {1 - [lindex $pattern [expr {$count - 1 - $i}]]}]
+            dict set units $r,$c [list $next $here]
         }
+        incr index
     }
-    return $pattern
 }
 
-# Place a row: units is a list of {top_net bottom_net} per active column,
-# with a shorted dummy at each end tied to VSS
-proc resistor_row {cell length x0 top_channel units} {
-    global head_half stub_half
-    set height [expr {$length + 4.16}]
-    set yc [expr {$height / 2.0}]
-    lassign [head $length] inner outer
-    set columns [expr {[llength $units] + 2}]
-    for {set c 0} {$c < $columns} {incr c} {
-        set x [column_x $x0 $c]
-        place $cell $x $yc
-        if {$c == 0 || $c == $columns - 1} {
-            rect metal1 [expr {$x - 1.0}] [expr {$yc - $outer}] [expr {$x + 1.0}] [expr {$yc + $outer}]
-            set nets [list VSS VSS]
+# Divider: twelve places, halves a b b a a b b a a b b a
+# Half a runs from VREF at the left end to DA_6, half b from DB_0 at the right
+# end to VSS, so both switch ends sit at the right end. Node j of either half
+# faces the bottom channel when j is even.
+set divider_pattern {a b b a a b b a a b b a}
+set divider_nodes [dict create \
+    a {VREF DA_1 DA_2 DA_3 DA_4 DA_5 DA_6} \
+    b {DB_0 DB_1 DB_2 DB_3 DB_4 DB_5 VSS}]
+set divider_units [lrepeat 12 {}]
+foreach half {a b} direction {increasing decreasing} {
+    set k 0
+    foreach place [lsort -integer -$direction [lsearch -all -exact $divider_pattern $half]] {
+        set here [lindex [dict get $divider_nodes $half] $k]
+        set next [lindex [dict get $divider_nodes $half] [expr {$k + 1}]]
+        lset divider_units $place [expr {$k % 2 ? [list $next $here] : [list $here $next]}]
+        incr k
+    }
+}
+
+puts [format "vs_replica: string 3 rows of %d columns, divider row %d units" \
+    $string_columns [llength $divider_units]]
+
+# Columns: string at the left, divider beside it
+set divider_x0 [expr {[column_x 0 [expr {$string_columns - 1}]] + $segment_width / 2.0 + 6.0}]
+set divider_columns [expr {[llength $divider_units] + 2}]
+set right_edge [expr {[column_x $divider_x0 [expr {$divider_columns - 1}]] + $segment_width / 2.0}]
+
+# Channel pins: {net x kind detail}, kind "above" for a head of the row
+# above the channel, "below" for a head of the row below, "far" for a metal4
+# stub from a device below (detail is its start)
+set pins [dict create 0 {} 1 {} 2 {} 3 {} top {}]
+proc pin {channel net x kind {detail {}}} {
+    global pins
+    dict lappend pins $channel [list $net $x $kind $detail]
+}
+
+# String heads: row r sits between channels r and r+1
+for {set r 0} {$r < 3} {incr r} {
+    for {set c 0} {$c < $string_columns} {incr c} {
+        set x [column_x 0 $c]
+        if {[dict exists $units $r,$c]} {
+            lassign [dict get $units $r,$c] low high
+            pin $r $low $x above
+            pin [expr {$r + 1}] $high $x below
         } else {
-            set nets [lindex $units [expr {$c - 1}]]
+            pin $r VSS $x above
         }
-        lassign $nets top bottom
-        if {!($c == 0 || $c == $columns - 1)} {
-            rect via1 [expr {$x - $stub_half}] [expr {$yc + $inner + 0.3}] \
-                [expr {$x + $stub_half}] [expr {$yc + $outer - 0.3}]
-            pin $top_channel $top $x near
-        }
-        rect via1 [expr {$x - $stub_half}] [expr {$yc - $outer + 0.3}] \
-            [expr {$x + $stub_half}] [expr {$yc - $inner - 0.3}]
-        pin bottom $bottom $x near
     }
-    return [list [column_x $x0 [expr {$columns - 1}]] [expr {$yc + $outer}]]
 }
 
-# String: two halves of five stages of five parallel units
-# Node j of a half sits at the bottom when j is even for half A (A at the
-# bottom, M at the top) and when j is odd for half B (M at the top, B at the
-# bottom).
-set nodes_a {A SA_1 SA_2 SA_3 SA_4 M}
-set nodes_b {M SB_1 SB_2 SB_3 SB_4 B}
-set used [dict create 0 0 1 0]
-set string_units {}
-foreach half [halves 50] {
-    set unit [dict get $used $half]
-    dict incr used $half
-    set stage [expr {$unit / 5}]
-    set nodes [expr {$half ? $nodes_b : $nodes_a}]
-    set here [lindex $nodes $stage]
-    set next [lindex $nodes [expr {$stage + 1}]]
-    if {($stage % 2 == 0) == ($half == 0)} {
-        lappend string_units [list $next $here]
+# Divider heads: bottom channel shared with the string, top channel its own
+for {set c 0} {$c < $divider_columns} {incr c} {
+    set x [column_x $divider_x0 $c]
+    if {$c == 0 || $c == $divider_columns - 1} {
+        pin 0 VSS $x above
     } else {
-        lappend string_units [list $here $next]
+        lassign [lindex $divider_units [expr {$c - 1}]] bottom top
+        pin 0 $bottom $x above
+        pin top $top $x below
     }
 }
-lassign [resistor_row $string_cell $string_length 0.0 string_top $string_units] string_right string_top
-
-# Divider: two halves of six series units, switches beside HALF
-# Node j of either half sits at the top when j is even.
-set nodes_a {VREF DA_1 DA_2 DA_3 DA_4 DA_5 DA_6}
-set nodes_b {DB_0 DB_1 DB_2 DB_3 DB_4 DB_5 VSS}
-set used [dict create 0 0 1 0]
-set divider_units {}
-foreach half [halves 12] {
-    set unit [dict get $used $half]
-    dict incr used $half
-    set nodes [expr {$half ? $nodes_b : $nodes_a}]
-    set here [lindex $nodes $unit]
-    set next [lindex $nodes [expr {$unit + 1}]]
-    if {$unit % 2 == 0} {
-        lappend divider_units [list $here $next]
-    } else {
-        lappend divider_units [list $next $here]
-    }
-}
-set divider_x0 [expr {$string_right + 12.0}]
-lassign [resistor_row $divider_cell $divider_length $divider_x0 divider_top $divider_units] \
-    divider_right divider_top
-
-puts [format "vs_replica: string row %d units, divider row %d units" \
-    [llength $string_units] [llength $divider_units]]
 
 # Devices
-# A device's stripes alternate source and drain at the finger pitch. Each
-# stripe is strapped in metal1 and metal2 to a bar: nets bound for the channel
-# to a bar on the channel side, the others to a bar on the far side.
+# A device's stripes alternate source and drain. Each stripe is strapped in
+# metal1 and metal2 and joins a metal2 plate past its end: nets bound for the
+# channel on the channel side, the others on the far side.
+# A plate wider than 3 um keeps 0.28 um from the other net's stripe ends,
+# and so does the stretch of stripe within 0.28 um of the plate.
 set finger_space 0.33
-proc device {key x y nets gate toward tie channel} {
-    global cells sizes outlines finger_space
+set plate_gap 0.6
+proc device {key x y nets gate tie channel_nets} {
+    global cells sizes outlines finger_space plate_gap
     lassign [dict get $outlines $key] outline_x outline_y
     set half_x [expr {$outline_x / 2.0}]
     set half_y [expr {$outline_y / 2.0}]
-    set cell [dict get $cells $key]
     lassign [dict get $sizes $key] type w l nf
     set pitch [expr {$l + $finger_space}]
     set span [expr {$nf * $pitch / 2.0}]
-    place $cell $x $y
+    place [dict get $cells $key] $x $y
 
-    # stripes and their bars
+    # stripe positions and current shares, each finger carrying 1/nf
     set groups [dict create]
     for {set i 0} {$i <= $nf} {incr i} {
-        dict lappend groups [lindex $nets $i] [expr {$x - $span + $i * $pitch}]
+        set share [expr {(($i > 0) + ($i < $nf)) / double($nf)}]
+        dict lappend groups [lindex $nets $i] [list [expr {$x - $span + $i * $pitch}] $share]
     }
-    set near_edge [expr {$y + $toward * ($half_y + 0.5)}]
-    set far_edge [expr {$y - $toward * ($half_y + 0.5)}]
-    set bars [dict create]
-    dict for {net xs} $groups {
-        set to_channel [expr {[lsearch -exact $channel $net] >= 0}]
-        set edge [expr {$to_channel ? $near_edge : $far_edge}]
-        set sign [expr {$to_channel ? $toward : -$toward}]
-        if {[dict exists $bars $sign]} {
-            error "device $key has two nets on one side"
+    set plates {}
+    dict for {net stripes} $groups {
+        set to_channel [expr {$net in $channel_nets}]
+        set sign [expr {$to_channel ? 1 : -1}]
+        set b1 [expr {$y + $sign * ($w / 2.0 + $plate_gap)}]
+        if {[dict size $groups] == 1} {
+            # a dummy's stripes are one net: one plate over them all
+            set b1 [expr {$y - $sign * $w / 2.0}]
         }
-        set b1 $edge
-        set b2 [expr {$edge + $sign * 3.0}]
+        set b2 [expr {$y + $sign * ($half_y + 3.5)}]
+        set xs [lmap stripe $stripes {lindex $stripe 0}]
         foreach xi $xs {
             rect metal1 [expr {$xi - 0.13}] [expr {$y - $w/2.0}] [expr {$xi + 0.13}] [expr {$y + $w/2.0}]
             rect via1 [expr {$xi - 0.13}] [expr {$y - $w/2.0 + 0.05}] [expr {$xi + 0.13}] [expr {$y + $w/2.0 - 0.05}]
             rect metal2 [expr {$xi - 0.13}] [expr {$y - $w/2.0}] [expr {$xi + 0.13}] [expr {$y + $w/2.0}]
-            rect metal2 [expr {$xi - 0.13}] $y [expr {$xi + 0.13}] $b2
+            rect metal2 [expr {$xi - 0.13}] $y [expr {$xi + 0.13}] $b1
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
-        set least [expr {2.0 * [stub_half_width $net]}]
-        if {$right - $left < $least} {
+        if {$right - $left < 4.0} {
             set middle [expr {($left + $right) / 2.0}]
-            set left [expr {$middle - $least / 2.0}]
-            set right [expr {$middle + $least / 2.0}]
+            set left [expr {$middle - 2.0}]
+            set right [expr {$middle + 2.0}]
         }
         rect metal2 $left $b1 $right $b2
-        dict set bars $sign [list $net [expr {($left + $right) / 2.0}] [expr {($b1 + $b2) / 2.0}] $to_channel $left $right]
+        lappend plates [dict create net $net to_channel $to_channel left $left right $right \
+            b1 $b1 b2 $b2 stripes $stripes x [expr {($left + $right) / 2.0}] \
+            y [expr {$b2 - $sign * 1.5}]]
     }
 
     # gate bars over the contact rows, joined outside the guard ring
-    set gate_right [expr {$x + $half_x + 1.2}]
+    set gate_right [expr {$x + $half_x + 2.8}]
     foreach sign {1 -1} {
         rect metal1 [expr {$x - $span}] [expr {$y + $sign*($w/2.0 + 0.16)}] \
             $gate_right [expr {$y + $sign*($w/2.0 + 0.44)}]
     }
     rect metal1 [expr {$x + $half_x + 0.3}] [expr {$y - $w/2.0 - 0.44}] \
         $gate_right [expr {$y + $w/2.0 + 0.44}]
-    set gate_x [expr {$x + $half_x + 0.75}]
+    set gate_x [expr {$x + $half_x + 2.3}]
+    via_stack $gate_x $y 1
+    pin 0 $gate $gate_x far $y
 
     # body tied to the first stripe in local interconnect
     if {$tie} {
         rect locali [expr {$x - $half_x + 0.2}] [expr {$y - $w/2.0 + 0.1}] \
             [expr {$x - $span}] [expr {$y + $w/2.0 - 0.1}]
     }
-    return [list $bars $gate_x $gate]
+    return $plates
 }
 
-# Draw a channel: tracks run from edge outward in the given direction
-# (1 up, -1 down); near pins come from the edge side in metal2, far pins
-# from the outer side in metal4.
-proc draw_channel {channel edge direction far_pins extra} {
-    global pins track_space stub_half riser_half
-    set all [concat [dict get $pins $channel] $far_pins]
-    lassign [assign_tracks $all $extra] count assigned
-    set widths [lrepeat $count 0.0]
-    dict for {net info} $assigned {
-        set t [lindex $info 0]
-        lset widths $t [expr {max([lindex $widths $t], [track_width $net])}]
+# Resistance of a device's stripes and plate for one net, current entering
+# or leaving at (x, y) on the plate
+# A stripe gathers its current along its length, so it counts a third of its
+# resistance; each stripe is weighted by the square of its share.
+proc plate_ohms {key plate x y} {
+    global sizes strap_sheet sheet plate_gap
+    lassign [dict get $sizes $key] type w
+    set stripe [expr {$strap_sheet * $w / 0.26 / 3.0 + [dict get $sheet metal2] * $plate_gap / 0.26}]
+    set width [expr {[dict get $plate right] - [dict get $plate left]}]
+    set height [expr {abs([dict get $plate b2] - [dict get $plate b1])}]
+    set ohms [sheet_ohms metal2 [expr {$y - [dict get $plate b1]}] $width]
+    foreach s [dict get $plate stripes] {
+        lassign $s xi share
+        set ohms [expr {$ohms + $share * $share * ($stripe + [sheet_ohms metal2 [expr {$xi - $x}] $height])}]
     }
-    set starts {}
-    set y [expr {$edge + $direction * 1.5}]
-    foreach width $widths {
-        lappend starts $y
-        set y [expr {$y + $direction * ($width + $track_space)}]
-    }
-    set track_y [dict create]
-    set half_track [dict create]
-    dict for {net info} $assigned {
-        lassign $info t x1 x2
-        set width [track_width $net]
-        set y1 [lindex $starts $t]
-        set y2 [expr {$y1 + $direction * $width}]
-        rect metal3 [expr {$x1 - 1.5}] $y1 [expr {$x2 + 1.5}] $y2
-        dict set track_y $net [expr {($y1 + $y2) / 2.0}]
-        dict set half_track $net [expr {$width / 2.0}]
-    }
-    foreach p [dict get $pins $channel] {
-        lassign $p net x
-        set ty [dict get $track_y $net]
-        rect metal2 [expr {$x - $stub_half}] [expr {$edge - $direction * 3.0}] \
-            [expr {$x + $stub_half}] [expr {$ty + $direction * 0.5}]
-        rect via2 [expr {$x - 0.3}] [expr {$ty - 0.3}] [expr {$x + 0.3}] [expr {$ty + 0.3}]
-    }
-    set outer $y
-    foreach p $far_pins {
-        lassign $p net x from_y
-        set ty [dict get $track_y $net]
-        set half [stub_half_width $net]
-        set reach [expr {[dict get $half_track $net] - 0.2}]
-        rect metal4 [expr {$x - $half}] $from_y [expr {$x + $half}] [expr {$ty - $direction * ($reach + 0.2)}]
-        rect via3 [expr {$x - $half + 0.1}] [expr {$ty - $reach}] [expr {$x + $half - 0.1}] [expr {$ty + $reach}]
-    }
-    return [list $outer $track_y]
+    return $ohms
 }
 
-# Device row under the bottom channel
-set bottom_channel_nets {A B ENB}
-set row_top -40.0
-set devices {
+# Device row under the bottom channel: the inverter, the replica fingers
+# with their dummies, and the divider switches under the divider's right end
+proc mean_x {net} {
+    global pins
+    set xs {}
+    foreach p [dict get $pins 0] {
+        lassign $p name x kind
+        if {$name eq $net && $kind eq "above"} {
+            lappend xs $x
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+set channel_nets {A B ENB DA_6 DB_0}
+set group {
     pdummy {VREF VREF} VREF 1
     prep {VREF A VREF A} ENB 1
     pdummy {VREF VREF} VREF 1
     ndummy {VSS VSS} VSS 1
     nrep {VSS B VSS} VS 1
     ndummy {VSS VSS} VSS 1
+}
+set width 0.0
+foreach {key nets gate tie} $group {
+    set width [expr {$width + [lindex [dict get $outlines $key] 0] + $device_gap}]
+}
+set x [expr {([mean_x A] + [mean_x B]) / 2.0 - ($width - $device_gap) / 2.0}]
+set inverter {
     pinv {AVDD ENB} EN 1
     ninv {VSS ENB} EN 1
 }
-set x 20.0
-set bottom_far {}
-set far_bars {}
-foreach {key nets gate tie} $devices {
+set x_inverter [expr {$x - 2.0 * $device_gap - [lindex [dict get $outlines pinv] 0] - [lindex [dict get $outlines ninv] 0]}]
+set switch_x [expr {([column_x $divider_x0 11] + [column_x $divider_x0 12]) / 2.0}]
+set switches [list \
+    [expr {$switch_x - 3.5}] nswitch {DA_6 HALF} EN 0 \
+    [expr {$switch_x + 3.5}] nswitch {DB_0 HALF} EN 0]
+
+set row_top -3.0
+set placed [dict create]
+proc place_device {key x nets gate tie} {
+    global outlines row_top channel_nets placed
     lassign [dict get $outlines $key] outline_x outline_y
+    set y [expr {$row_top - $outline_y / 2.0 - 3.5}]
+    set plates [device $key $x $y $nets $gate $tie $channel_nets]
+    dict lappend placed $key [dict create x $x y $y plates $plates]
+    return $plates
+}
+set all_plates {}
+foreach {key nets gate tie} $group {
+    lassign [dict get $outlines $key] outline_x
     set x [expr {$x + $outline_x / 2.0}]
-    set y [expr {$row_top - $outline_y / 2.0}]
-    lassign [device $key $x $y $nets $gate 1 $tie $bottom_channel_nets] bars gate_x gate_net
-    via_stack $gate_x $y 1
-    lappend bottom_far [list $gate_net $gate_x $y]
-    dict for {sign bar} $bars {
-        lassign $bar net bx by to_channel
-        if {$to_channel} {
-            set half [expr {[stub_half_width $net] - 0.1}]
-            via_stack $bx $by 0 $half 1.2
-            lappend bottom_far [list $net $bx $by]
+    lappend all_plates {*}[place_device $key $x $nets $gate $tie]
+    set x [expr {$x + $outline_x / 2.0 + $device_gap}]
+}
+set x $x_inverter
+foreach {key nets gate tie} $inverter {
+    lassign [dict get $outlines $key] outline_x
+    set x [expr {$x + $outline_x / 2.0}]
+    lappend all_plates {*}[place_device $key $x $nets $gate $tie]
+    set x [expr {$x + $outline_x / 2.0 + $device_gap}]
+}
+set half_plates {}
+foreach {x key nets gate tie} $switches {
+    foreach plate [place_device $key $x $nets $gate $tie] {
+        if {[dict get $plate net] eq "HALF"} {
+            lappend half_plates $plate
         } else {
-            lappend far_bars $bar
+            lappend all_plates $plate
         }
     }
-    set x [expr {$x + $outline_x / 2.0 + 4.0}]
 }
-set devices_right $x
+
+# Plates bound for the channel: via stack and a metal4 stub
+# The replica's own plates get wide stubs, as their current is budgeted.
+set stub_half [dict create A 2.0 B 2.0]
+foreach plate $all_plates {
+    if {![dict get $plate to_channel]} {
+        continue
+    }
+    set net [dict get $plate net]
+    set half [expr {[dict exists $stub_half $net] ? [dict get $stub_half $net] : 0.6}]
+    via_stack [dict get $plate x] [dict get $plate y] 0 [expr {$half - 0.1}] 1.2
+    pin 0 $net [dict get $plate x] far [dict get $plate y]
+}
+
+# HALF joins the two switches' far plates
+lassign [lmap plate $half_plates {dict get $plate left}] left1 left2
+lassign [lmap plate $half_plates {dict get $plate right}] right1 right2
+set half_y [dict get [lindex $half_plates 0] y]
+rect metal2 [expr {min($left1, $left2)}] [expr {$half_y - 1.0}] [expr {max($right1, $right2)}] [expr {$half_y + 1.0}]
+mark HALF metal2 [expr {$switch_x - 0.5}] [expr {$half_y - 0.5}] [expr {$switch_x + 0.5}] [expr {$half_y + 0.5}] 1
 
 # Rails below the devices: VREF, VSS and AVDD
-set lowest [tcl::mathfunc::min {*}[lmap bar $far_bars {lindex $bar 2}]]
+set lowest 0.0
+foreach plate [concat $all_plates $half_plates] {
+    set lowest [expr {min($lowest, [dict get $plate b2])}]
+}
 set rail_y [dict create]
-set y [expr {$lowest - 3.0}]
+set y [expr {$lowest - 2.0}]
 foreach net {VREF VSS AVDD} {
     dict set rail_y $net [list [expr {$y - 3.0}] $y]
     set y [expr {$y - 4.0}]
 }
-set rail_left 4.0
-set rail_right [expr {$devices_right + 2.0}]
 dict for {net span} $rail_y {
     lassign $span y1 y2
-    rect metal3 $rail_left $y1 $rail_right $y2
+    rect metal3 0.0 $y1 $right_edge $y2
 }
-foreach bar $far_bars {
-    lassign $bar net bx by to_channel left right
+set drops [dict create]
+foreach plate $all_plates {
+    if {[dict get $plate to_channel]} {
+        continue
+    }
+    set net [dict get $plate net]
     lassign [dict get $rail_y $net] y1 y2
-    set half [expr {($right - $left) / 2.0}]
-    rect metal2 [expr {$bx - $half}] [expr {$y1 + 0.2}] [expr {$bx + $half}] $by
-    rect via2 [expr {$bx - $half + 0.1}] [expr {$y1 + 0.4}] [expr {$bx + $half - 0.1}] [expr {$y2 - 0.4}]
+    set left [dict get $plate left]
+    set right [dict get $plate right]
+    rect metal2 $left [expr {$y1 + 0.2}] $right [dict get $plate b2]
+    rect via2 [expr {$left + 0.1}] [expr {$y1 + 0.4}] [expr {$right - 0.1}] [expr {$y2 - 0.4}]
 }
 
-# Risers from the rails to the bottom channel, left of the devices
-set riser_x [dict create VREF 7.0 VSS 11.0]
-dict for {net rx} $riser_x {
-    lassign [dict get $rail_y $net] y1 y2
-    rect via3 [expr {$rx - 0.9}] [expr {$y1 + 0.4}] [expr {$rx + 0.9}] [expr {$y2 - 0.4}]
-    lappend bottom_far [list $net $rx [expr {($y1 + $y2) / 2.0}]]
+# Junctions: each finger's source plate reaches left into the gap beside
+# the finger, where the divider's end and the port meet it, so that only the
+# finger's own current runs from there to the finger
+set junction_x [dict create]
+foreach {key net} {prep VREF nrep VSS} {
+    set device [lindex [dict get $placed $key] 0]
+    lassign [dict get $outlines $key] outline_x
+    set jx [expr {[dict get $device x] - $outline_x / 2.0 - 1.8}]
+    dict set junction_x $net $jx
+    foreach plate [dict get $device plates] {
+        if {[dict get $plate net] eq $net} {
+            set jy [dict get $plate y]
+            rect metal2 [expr {$jx - 0.8}] [dict get $plate b1] [dict get $plate left] [dict get $plate b2]
+        }
+    }
+    via_stack $jx $jy 0 0.4 1.2
+    pin 0 $net $jx far $jy
+    mark $net metal2 [expr {$jx - 0.3}] [expr {$jy - 1.0}] [expr {$jx + 0.3}] [expr {$jy + 1.0}] 1
 }
 
-# Risers from the bottom channel to the divider's top channel, right of the divider
-set up_x [dict create VREF [expr {$divider_right + 8.0}] VSS [expr {$divider_right + 11.0}] \
-    EN [expr {$divider_right + 14.0}]]
-lassign [draw_channel bottom -1.0 -1 $bottom_far $up_x] bottom_outer bottom_tracks
-if {$bottom_outer < $row_top + 2.0} {
-    error "bottom channel reaches the device row"
+# Risers: a string net in more than one channel gets a metal4 riser over the
+# rows, clear of the device stubs, at the free place nearest its pins
+set net_channels [dict create]
+set net_xs [dict create]
+set far_xs {}
+foreach channel {0 1 2 3} {
+    foreach p [dict get $pins $channel] {
+        lassign $p net x kind
+        if {$kind eq "far"} {
+            lappend far_xs $x
+        }
+        if {![dict exists $net_channels $net] || $channel ni [dict get $net_channels $net]} {
+            dict lappend net_channels $net $channel
+        }
+        dict lappend net_xs $net $x
+    }
+}
+set riser_x [dict create]
+set taken {}
+dict for {net list} $net_channels {
+    if {[llength $list] < 2} {
+        continue
+    }
+    set xs [dict get $net_xs $net]
+    set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set best {}
+    for {set rx 3.0} {$rx < [column_x 0 [expr {$string_columns - 1}]]} {set rx [expr {$rx + 2.5}]} {
+        set clear 1
+        foreach other [concat $far_xs $taken] {
+            if {abs($other - $rx) < 3.0} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear && ($best eq "" || abs($rx - $want) < abs($best - $want))} {
+            set best $rx
+        }
+    }
+    if {$best eq ""} {
+        error "no place for the riser of $net"
+    }
+    dict set riser_x $net $best
+    lappend taken $best
 }
 
-# Divider switches above the divider's top channel, HALF between them
-set switch_bottom [expr {$divider_top + 30.0}]
-lassign [dict get $outlines nswitch] outline_x outline_y
-set divider_center [expr {($divider_x0 + $divider_right) / 2.0}]
-set top_far {}
-set half_bars {}
-foreach {net offset} [list DA_6 [expr {-($outline_x / 2.0 + 3.0)}] DB_0 [expr {$outline_x / 2.0 + 3.0}]] {
-    set sx [expr {$divider_center + $offset}]
-    set sy [expr {$switch_bottom + $outline_y / 2.0}]
-    lassign [device nswitch $sx $sy [list $net HALF] EN -1 0 [list $net]] bars gate_x gate_net
-    via_stack $gate_x $sy 1
-    lappend top_far [list EN $gate_x $sy]
-    dict for {sign bar} $bars {
-        lassign $bar bnet bx by to_channel left right
-        if {$to_channel} {
-            via_stack $bx $by
-            lappend top_far [list $bnet $bx $by]
-        } else {
-            lappend half_bars $bar
+# Plan the channels: tracks and heights
+set plans [dict create]
+set heights [dict create]
+dict for {channel list} $pins {
+    set extra [dict create]
+    dict for {net rx} $riser_x {
+        if {$channel in [dict get $net_channels $net]} {
+            dict set extra $net $rx
+        }
+    }
+    lassign [assign_tracks $list $extra 5.5] count assigned
+    set widths [lrepeat $count 0.0]
+    dict for {net info} $assigned {
+        set t [lindex $info 0]
+        lset widths $t [expr {max([lindex $widths $t], [track_width $net])}]
+    }
+    dict set plans $channel [list $assigned $widths]
+    dict set heights $channel [expr {3.0 + [tcl::mathop::+ {*}$widths] + ($count - 1) * $track_space}]
+}
+
+# Rows and channels bottom to top
+set base [dict create 0 0.0]
+set row_yc {}
+set y [dict get $heights 0]
+set divider_yc [expr {$y + $divider_height / 2.0}]
+dict set base top [expr {$y + $divider_height}]
+for {set r 0} {$r < 3} {incr r} {
+    lappend row_yc [expr {$y + $string_height / 2.0}]
+    set y [expr {$y + $string_height}]
+    dict set base [expr {$r + 1}] $y
+    set y [expr {$y + [dict get $heights [expr {$r + 1}]]}]
+}
+
+# Place the segments, dummies shorted in metal1
+lassign [head $string_length] string_inner string_outer
+lassign [head $divider_length] divider_inner divider_outer
+for {set r 0} {$r < 3} {incr r} {
+    set yc [lindex $row_yc $r]
+    for {set c 0} {$c < $string_columns} {incr c} {
+        set x [column_x 0 $c]
+        place $string_cell $x $yc
+        if {![dict exists $units $r,$c]} {
+            rect metal1 [expr {$x - 1.0}] [expr {$yc - $string_outer}] [expr {$x + 1.0}] [expr {$yc + $string_outer}]
         }
     }
 }
-lassign [lindex $half_bars 0] net bx by to_channel left
-lassign [lindex $half_bars 1] net bx2 by2 to_channel left2 right2
-rect metal2 $left [expr {$by - 1.0}] $right2 [expr {$by + 1.0}]
-mark HALF metal2 [expr {$divider_center - 0.5}] [expr {$by - 0.5}] [expr {$divider_center + 0.5}] [expr {$by + 0.5}] 1
-
-# Risers reach the top channel from below
-dict for {net rx} $up_x {
-    set ty [dict get $bottom_tracks $net]
-    rect via3 [expr {$rx - 0.3}] [expr {$ty - 0.3}] [expr {$rx + 0.3}] [expr {$ty + 0.3}]
-}
-lassign [draw_channel divider_top [expr {$divider_top + 0.3}] 1 $top_far $up_x] divider_outer divider_tracks
-if {$divider_outer > $switch_bottom - 2.0} {
-    error "divider channel reaches the switches"
-}
-dict for {net rx} $up_x {
-    set y1 [dict get $bottom_tracks $net]
-    set y2 [dict get $divider_tracks $net]
-    rect metal4 [expr {$rx - $riser_half}] [expr {$y1 - 0.5}] [expr {$rx + $riser_half}] [expr {$y2 + 0.5}]
-    rect via3 [expr {$rx - 0.3}] [expr {$y2 - 0.3}] [expr {$rx + 0.3}] [expr {$y2 + 0.3}]
+for {set c 0} {$c < $divider_columns} {incr c} {
+    set x [column_x $divider_x0 $c]
+    place $divider_cell $x $divider_yc
+    if {$c == 0 || $c == $divider_columns - 1} {
+        rect metal1 [expr {$x - 1.0}] [expr {$divider_yc - $divider_outer}] [expr {$x + 1.0}] [expr {$divider_yc + $divider_outer}]
+    }
 }
 
-# String's top channel holds M and the inner string nodes
-lassign [draw_channel string_top [expr {$string_top + 0.3}] 1 {} {}] string_outer string_tracks
+# Head of the segment above or below a channel at x: {y_yc inner outer}
+proc head_of {channel x kind} {
+    global row_yc divider_yc divider_x0 string_inner string_outer divider_inner divider_outer
+    if {$x > $divider_x0} {
+        return [list $divider_yc $divider_inner $divider_outer]
+    }
+    set row [expr {$kind eq "above" ? $channel : $channel - 1}]
+    return [list [lindex $row_yc $row] $string_inner $string_outer]
+}
+
+# Draw the channels: metal3 tracks, metal2 stubs from the heads, metal4
+# stubs from the devices
+# Where heads meet a channel from both sides, the stubs from below sit left
+# of the column centre and those from above right of it.
+set track_y [dict create]
+set track_half [dict create]
+set near_stub [dict create]
+dict for {channel plan} $plans {
+    lassign $plan assigned widths
+    set starts {}
+    set y [expr {[dict get $base $channel] + 1.5}]
+    foreach width $widths {
+        lappend starts $y
+        set y [expr {$y + $width + $track_space}]
+    }
+    dict for {net info} $assigned {
+        lassign $info t x1 x2
+        set width [track_width $net]
+        set y1 [lindex $starts $t]
+        rect metal3 [expr {$x1 - 2.2}] $y1 [expr {$x2 + 2.2}] [expr {$y1 + $width}]
+        dict set track_y $channel,$net [expr {$y1 + $width / 2.0}]
+        dict set track_half $channel,$net [expr {$width / 2.0}]
+    }
+    set shared [expr {$channel in {1 2}}]
+    foreach p [dict get $pins $channel] {
+        lassign $p net x kind detail
+        set ty [dict get $track_y $channel,$net]
+        set th [dict get $track_half $channel,$net]
+        if {$kind eq "far"} {
+            set half [expr {[dict exists $stub_half $net] ? [dict get $stub_half $net] : 0.6}]
+            rect metal4 [expr {$x - $half}] $detail [expr {$x + $half}] [expr {$ty + $th - 0.1}]
+            rect via3 [expr {$x - $half + 0.1}] [expr {$ty - $th + 0.2}] [expr {$x + $half - 0.1}] [expr {$ty + $th - 0.2}]
+            continue
+        }
+        lassign [head_of $channel $x $kind] yc inner outer
+        if {$shared} {
+            set sx [expr {$kind eq "above" ? $x + 1.45 : $x - 1.45}]
+            set half 1.1
+        } else {
+            set sx $x
+            set half 2.0
+        }
+        if {$kind eq "above"} {
+            set h1 [expr {$yc - $outer + 0.3}]
+            set h2 [expr {$yc - $inner - 0.3}]
+            rect metal2 [expr {$sx - $half}] [expr {$ty - $th}] [expr {$sx + $half}] $h2
+        } else {
+            set h1 [expr {$yc + $inner + 0.3}]
+            set h2 [expr {$yc + $outer - 0.3}]
+            rect metal2 [expr {$sx - $half}] $h1 [expr {$sx + $half}] [expr {$ty + $th}]
+        }
+        rect via1 [expr {$sx - $half}] $h1 [expr {$sx + $half}] $h2
+        rect via2 [expr {$sx - $half + 0.1}] [expr {$ty - $th + 0.1}] [expr {$sx + $half - 0.1}] [expr {$ty + $th - 0.1}]
+        dict lappend near_stub $channel,$net [list $sx $half [expr {abs(($h1 + $h2) / 2.0 - $ty)}] [expr {abs($h2 - $h1)}]]
+    }
+}
+dict for {net rx} $riser_x {
+    set ys {}
+    foreach channel [dict get $net_channels $net] {
+        set ty [dict get $track_y $channel,$net]
+        lappend ys $ty
+        rect via3 [expr {$rx - 0.3}] [expr {$ty - 0.3}] [expr {$rx + 0.3}] [expr {$ty + 0.3}]
+    }
+    rect metal4 [expr {$rx - 0.6}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+        [expr {$rx + 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+}
 
 # Labels: ports, and A and B for the replica benches
-proc track_mark {name tracks x {is_port 0}} {
-    set ty [dict get $tracks $name]
-    mark $name metal3 [expr {$x - 0.4}] [expr {$ty - 0.3}] [expr {$x + 0.4}] [expr {$ty + 0.3}] $is_port
+proc track_mark {channel net x {is_port 0}} {
+    global track_y
+    set ty [dict get $track_y $channel,$net]
+    mark $net metal3 [expr {$x - 0.4}] [expr {$ty - 0.3}] [expr {$x + 0.4}] [expr {$ty + 0.3}] $is_port
 }
-foreach net {VREF VSS AVDD} {
-    lassign [dict get $rail_y $net] y1 y2
-    mark $net metal3 [expr {$rail_left + 0.5}] [expr {$y1 + 0.5}] [expr {$rail_left + 1.5}] [expr {$y2 - 0.5}] 1
+lassign [dict get $rail_y AVDD] y1 y2
+mark AVDD metal3 0.6 [expr {$y1 + 0.5}] 1.4 [expr {$y2 - 0.5}] 1
+foreach {net is_port} {VS 1 EN 1 A 0 B 0} {
+    set x [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 2 [dict get $pins 0] far] $net] 1]
+    track_mark 0 $net [expr {$x + 2.0}] $is_port
 }
-set first_pin [dict create]
-foreach p $bottom_far {
-    lassign $p net x
-    if {![dict exists $first_pin $net] || $x < [dict get $first_pin $net]} {
-        dict set first_pin $net $x
-    }
-}
-foreach p [dict get $pins bottom] {
-    lassign $p net x
-    if {![dict exists $first_pin $net] || $x < [dict get $first_pin $net]} {
-        dict set first_pin $net $x
-    }
-}
-track_mark VS $bottom_tracks [expr {[dict get $first_pin VS] + 1.2}] 1
-track_mark EN $bottom_tracks [expr {[dict get $first_pin EN] + 1.2}] 1
-foreach net {A B} {
-    set x [lindex [lsearch -inline -index 0 $bottom_far $net] 1]
-    track_mark $net $bottom_tracks [expr {$x + 1.6}]
-}
-set m_pin [lindex [lsearch -inline -index 0 [dict get $pins string_top] M] 1]
-track_mark M $string_tracks [expr {$m_pin + 1.2}] 1
+set m_channel [lindex [dict get $net_channels M] 0]
+set m_pin [lsearch -inline -index 0 [dict get $pins $m_channel] M]
+track_mark $m_channel M [expr {[lindex $m_pin 1] + 3.0}] 1
 
-puts [format "vs_replica: bottom channel %d tracks, string top %d, divider top %d" \
-    [dict size $bottom_tracks] [dict size $string_tracks] [dict size $divider_tracks]]
+puts [format "vs_replica: tracks in channels 0 to 3 and top: %s" \
+    [join [lmap channel {0 1 2 3 top} {llength [lindex [dict get $plans $channel] 1]}] " "]]
+puts [format "vs_replica: %d risers" [dict size $riser_x]]
 
-select top cell
-lassign [box size] size_x size_y
-set width [expr {$size_x * 0.005}]
-set height [expr {$size_y * 0.005}]
-puts [format "vs_replica: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-gds write $out_dir/vs_replica.gds
-puts "vs_replica: wrote $out_dir/vs_replica.gds"
+# Replica finger wiring, from the junction with the divider's end through
+# the finger to the string's five units
+# Along a track, each stretch counts with the square of the share of the
+# current that crosses it.
+proc track_ohms {channel net tap} {
+    global near_stub track_half
+    set th [dict get $track_half $channel,$net]
+    set stubs [dict get $near_stub $channel,$net]
+    set n [llength $stubs]
+    set xs [lsort -real [concat [lmap s $stubs {lindex $s 0}] [list $tap]]]
+    set ohms 0.0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set p [lindex $xs $i]
+        set q [lindex $xs [expr {$i + 1}]]
+        set beyond 0
+        foreach s $stubs {
+            set sx [lindex $s 0]
+            if {($q <= $tap && $sx <= $p) || ($p >= $tap && $sx >= $q)} {
+                incr beyond
+            }
+        }
+        set ohms [expr {$ohms + [sheet_ohms metal3 [expr {$q - $p}] [expr {2 * $th}]] * pow(double($beyond) / $n, 2)}]
+    }
+    set stub_ohms 0.0
+    foreach s $stubs {
+        lassign $s sx half distance via1_height
+        set each [expr {[via_ohms via2 [expr {2*$half - 0.2}] [expr {2*$th - 0.2}]] \
+            + [sheet_ohms metal2 $distance [expr {2*$half}]] \
+            + [via_ohms via1 [expr {2*$half}] $via1_height]}]
+        set stub_ohms [expr {$stub_ohms + $each / ($n * $n)}]
+    }
+    return [list $ohms $stub_ohms]
+}
+
+foreach {key source drain} {prep VREF A nrep VSS B} {
+    set device [lindex [dict get $placed $key] 0]
+    foreach plate [dict get $device plates] {
+        dict set plate_of [dict get $plate net] $plate
+    }
+
+    # source: plate and stripes from the junction
+    set plate [dict get $plate_of $source]
+    add_ohms $key source [plate_ohms $key $plate [dict get $junction_x $source] [dict get $plate y]]
+
+    # drain: stripes and plate, via stack, stub, track and the units' stubs
+    set plate [dict get $plate_of $drain]
+    set px [dict get $plate x]
+    set py [dict get $plate y]
+    set half [dict get $stub_half $drain]
+    set ty [dict get $track_y 0,$drain]
+    set th [dict get $track_half 0,$drain]
+    add_ohms $key drain [plate_ohms $key $plate $px $py]
+    add_ohms $key plate_vias [expr {[via_ohms via2 [expr {2*$half - 0.2}] 2.4] + [via_ohms via3 [expr {2*$half - 0.2}] 2.4]}]
+    add_ohms $key stub [sheet_ohms metal4 [expr {$ty - $py}] [expr {2*$half}]]
+    add_ohms $key track_via [via_ohms via3 [expr {2*$half - 0.2}] [expr {2*$th - 0.4}]]
+    lassign [track_ohms 0 $drain $px] along stubs
+    add_ohms $key track $along
+    add_ohms $key unit_stubs $stubs
+}
+
+# Check each finger against a finger of the ladder's switches
+# The ladder's estimate for a whole switch of ten fingers, times ten
+set ladder_finger [dict create \
+    prep [expr {10 * 2 * $strap_sheet * 30 / 0.26 / 3.0 / (30 / 2.0)}] \
+    nrep [expr {10 * 2 * $strap_sheet * 13.5 / 0.26 / 3.0 / (20 / 2.0)}]]
+set failures 0
+dict for {key parts} $wiring {
+    set total 0.0
+    set line {}
+    foreach {part ohms} $parts {
+        set total [expr {$total + $ohms}]
+        lappend line [format "%s %.3f" $part $ohms]
+    }
+    set reference [dict get $ladder_finger $key]
+    set verdict [expr {abs($total - $reference) <= 1.0 ? "ok" : "FAIL"}]
+    if {$verdict ne "ok"} {
+        incr failures
+    }
+    puts [format "vs_replica: %s finger %.3f ohm against the ladder's %.3f ohm: %+.3f ohm %s" \
+        $key $total $reference [expr {$total - $reference}] $verdict]
+    puts "vs_replica: $key parts: [join $line {, }]"
+}
+if {$failures} {
+    puts "vs_replica: wiring check failed on $failures fingers"
+    quit -noprompt
+}
+puts "vs_replica: wiring check passed"
+
+finish_cell vs_replica
 quit -noprompt
