@@ -1,22 +1,11 @@
 # VS loop amplifier
 
-# Geometry in um
-set finger_space 0.33
-set device_gap 6.0
-set track_space 0.8
-set out_dir build/layout
-file mkdir $out_dir
-
-source layout/lib/draw.tcl
 source layout/lib/channels.tcl
 
-proc outline {cell} {
-    place $cell 0 0
-    set size [box size]
-    delete
-    select clear
-    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
-}
+# Geometry in um
+set finger_space 0.33
+set device_gap 3.0
+set track_space 0.8
 
 # Devices: type, finger width, length, fingers, and whether the ring gets
 # metal on its left side for a body tap
@@ -37,9 +26,7 @@ set sizes [dict create \
     decouple {cap 30 30} \
     miller {cap 25 25}]
 
-cellname create vs_ota
-load vs_ota
-snap internal
+start_cell vs_ota
 
 set cells [dict create]
 set outlines [dict create]
@@ -48,9 +35,7 @@ dict for {key size} $sizes {
     if {$type eq "cap"} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     } else {
-        set via_left [expr {$ring_metal ? 100 : 0}]
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $w l $l nf $nf guard 1 topc 1 botc 1 viagl $via_left viagr 0 viagt 0 viagb 0]
+        set cell [mos_cell $type $w $l $nf $ring_metal]
     }
     dict set cells $key $cell
     dict set outlines $key [outline $cell]
@@ -59,13 +44,21 @@ dict for {key size} $sizes {
 # Rows, bottom to top: key, nets per stripe, gate, body (tie to the first
 # stripe, a ring tap to AVDD, or the substrate), and the side each net
 # leaves on (1 up, -1 down)
-# The pair and the loads are in common centroid, A B B A A B B A, with
-# dummies at the ends of the pair.
+# The loads are in common centroid, 3 4 4 3 3 4 4 3. The pair is in common
+# centroid over two rows, A B B A above B A A B, with dummies at the row ends.
 set rows {
     {
         {ninv {VSS ENB} EN tie {VSS -1 ENB 1} 1}
         {nclamp {VSS X} ENB tie {VSS -1 X 1} 1}
         {nswitch {XC X} EN sub {XC -1 X 1} 1}
+        {second {VSS OUT VSS} X tie {VSS -1 OUT 1} 1}
+        {pinv {AVDD ENB} EN tie {AVDD -1 ENB 1} 1}
+        {poff {AVDD IB} EN tie {AVDD -1 IB 1} 1}
+        {mirror_diode {AVDD IB} IB tie {AVDD -1 IB 1} 1}
+        {mirror_tail {AVDD P AVDD} IB tie {AVDD -1 P 1} 1}
+        {mirror_out {AVDD OUT AVDD OUT AVDD} IB tie {AVDD -1 OUT 1} 1}
+    }
+    {
         {load {VSS N3_3} Y tie {VSS -1 N3_3 1} 1}
         {load {VSS N4_3} Y tie {VSS -1 N4_3 1} 1}
         {load {N4_2 N4_3} Y sub {N4_3 -1 N4_2 1} 1}
@@ -74,7 +67,6 @@ set rows {
         {load {N4_1 N4_2} Y sub {N4_2 -1 N4_1 1} 1}
         {load {X N4_1} Y sub {N4_1 -1 X 1} 1}
         {load {Y N3_1} Y sub {N3_1 -1 Y 1} 1}
-        {second {VSS OUT VSS} X tie {VSS -1 OUT 1} 1}
     }
     {
         {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
@@ -82,18 +74,15 @@ set rows {
         {pair {P Y P} INN tap {P 1 Y -1} 1}
         {pair {P Y P} INN tap {P 1 Y -1} 1}
         {pair {P X P} INP tap {P 1 X -1} 1}
-        {pair {P X P} INP tap {P 1 X -1} 1}
-        {pair {P Y P} INN tap {P 1 Y -1} 1}
-        {pair {P Y P} INN tap {P 1 Y -1} 1}
-        {pair {P X P} INP tap {P 1 X -1} 1}
         {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
     }
     {
-        {pinv {AVDD ENB} EN tie {AVDD 1 ENB -1} -1}
-        {poff {AVDD IB} EN tie {AVDD 1 IB -1} -1}
-        {mirror_diode {AVDD IB} IB tie {AVDD 1 IB -1} -1}
-        {mirror_tail {AVDD P AVDD} IB tie {AVDD 1 P -1} -1}
-        {mirror_out {AVDD OUT AVDD OUT AVDD} IB tie {AVDD 1 OUT -1} -1}
+        {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
+        {pair {P Y P} INN tap {P -1 Y 1} 1}
+        {pair {P X P} INP tap {P -1 X 1} 1}
+        {pair {P X P} INP tap {P -1 X 1} 1}
+        {pair {P Y P} INN tap {P -1 Y 1} 1}
+        {pair_dummy {AVDD AVDD} AVDD tap {AVDD 1} 1}
     }
 }
 
@@ -106,24 +95,31 @@ set capacitors {
     decouple 8 VSS OUT
 }
 
-# Pass 1: x placement and the pins each channel gets
-# A pin is {net x from_y row side kind}; from_y is filled in pass 2.
-set row_pins {}
-set row_devices {}
-set right_edge 0.0
-foreach row $rows {
-    set x 10.0
+# Pass 1: x placement
+# The loads' row is placed first. Every other row is placed against a row
+# already placed beside it, each device moved right until none of its stubs
+# into the shared channel meets a stub from the other side.
+proc place_row {row row_index neighbour} {
+    global outlines device_gap
     set placed {}
+    set pins {}
+    set x 4.0
     foreach device $row {
-        lassign $device key nets gate body sides gate_side
-        lassign [dict get $sizes $key] type w l nf
+        lassign $device key
         lassign [dict get $outlines $key] outline_x outline_y
         set x [expr {$x + $outline_x / 2.0 + 1.5}]
+        while 1 {
+            set own [row_pins [list [list $x {*}$device]] $row_index]
+            if {![stubs_meet $own $neighbour]} {
+                break
+            }
+            set x [expr {$x + 0.5}]
+        }
         lappend placed [list $x {*}$device]
+        lappend pins {*}$own
         set x [expr {$x + $outline_x / 2.0 + $device_gap}]
     }
-    set right_edge [expr {max($right_edge, $x)}]
-    lappend row_devices $placed
+    return [list $placed $pins $x]
 }
 
 # Stripe positions and bar spans of one device
@@ -149,40 +145,71 @@ proc bar_span {xs} {
     return [list $left $right]
 }
 
-# Pins per channel: channel r lies below row r, channel r+1 above it
-set channel_pins [dict create]
-for {set c 0} {$c <= [llength $rows]} {incr c} {
-    dict set channel_pins $c {}
-}
-set row_index 0
-foreach placed $row_devices {
+# Pins of a row: {channel net x direction}, direction 1 for a stub up out
+# of the row and -1 for one down
+proc row_pins {placed row_index} {
+    global outlines
+    set result {}
     foreach device $placed {
         lassign $device x key nets gate body sides gate_side
         lassign [dict get $outlines $key] outline_x outline_y
         set half_x [expr {$outline_x / 2.0}]
-        set xs [stripes $key $x]
         set groups [dict create]
-        foreach xi $xs net $nets {
+        foreach xi [stripes $key $x] net $nets {
             dict lappend groups $net $xi
         }
         dict for {net group} $groups {
             set side [dict get $sides $net]
             lassign [bar_span $group] left right
-            set channel [expr {$side > 0 ? $row_index + 1 : $row_index}]
-            dict lappend channel_pins $channel [list $net [expr {($left + $right) / 2.0}]]
+            lappend result [list [expr {$side > 0 ? $row_index + 1 : $row_index}] $net [expr {($left + $right) / 2.0}] $side]
         }
-        set channel [expr {$gate_side > 0 ? $row_index + 1 : $row_index}]
-        dict lappend channel_pins $channel [list $gate [expr {$x + $half_x + 1.3}]]
+        lappend result [list [expr {$gate_side > 0 ? $row_index + 1 : $row_index}] $gate [expr {$x + $half_x + 1.3}] $gate_side]
         if {$body eq "tap"} {
-            dict lappend channel_pins [expr {$row_index + 1}] [list AVDD [expr {$x - $half_x - 0.6}]]
+            lappend result [list [expr {$row_index + 1}] AVDD [expr {$x - $half_x - 0.6}] 1]
         }
     }
-    incr row_index
+    return $result
+}
+proc stubs_meet {pins others} {
+    foreach a $pins {
+        lassign $a channel net x direction
+        foreach b $others {
+            lassign $b channel2 net2 x2 direction2
+            if {$channel == $channel2 && $direction != $direction2 && $net ne $net2 \
+                    && abs($x - $x2) < 1.8} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+set placements [dict create]
+set right_edge 0.0
+foreach {row_index against} {1 {} 0 1 2 1 3 2} {
+    set neighbour [expr {$against eq "" ? {} : [lindex [dict get $placements $against] 1]}]
+    set result [place_row [lindex $rows $row_index] $row_index $neighbour]
+    dict set placements $row_index $result
+    set right_edge [expr {max($right_edge, [lindex $result 2])}]
+}
+set row_devices {}
+set all_pins {}
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    lappend row_devices [lindex [dict get $placements $r] 0]
+    lappend all_pins {*}[lindex [dict get $placements $r] 1]
+}
+
+# Pins per channel: channel r lies below row r, channel r+1 above it
+set channel_pins [dict create]
+for {set c 0} {$c <= [llength $rows]} {incr c} {
+    dict set channel_pins $c {}
+}
+foreach p $all_pins {
+    lassign $p channel net x
+    dict lappend channel_pins $channel [list $net $x]
 }
 
 # Risers: a net in more than one channel, or on a capacitor, gets a metal4
 # riser right of the rows, joining its tracks in every channel
-set riser_nets {}
 set net_channels [dict create]
 dict for {channel list} $channel_pins {
     foreach pin $list {
@@ -195,25 +222,29 @@ dict for {channel list} $channel_pins {
 set riser_x [dict create]
 set x [expr {$right_edge + 4.0}]
 dict for {net list} $net_channels {
-    if {[llength $list] > 1 && $net ni {VSS OUT XC}} {
+    if {[llength $list] > 1 || $net in {VSS OUT XC}} {
         dict set riser_x $net $x
         set x [expr {$x + 3.0}]
     }
 }
 
-# Capacitor columns: top-plate riser on the left, bottom-plate riser on the right
+# Capacitor columns right of the risers: top-plate riser on the left,
+# bottom-plate riser on the right
+# Every track ends at the risers, so no track runs under a plate, and each
+# capacitor riser joins its net's riser in metal5 over the columns.
 set cap_columns {}
+set cap_x [dict create]
 set x [expr {$x + 2.0}]
 foreach {key count bottom top} $capacitors {
     lassign [dict get $outlines $key] outline_x outline_y
-    if {![dict exists $riser_x $top]} {
-        dict set riser_x $top $x
+    if {![dict exists $cap_x $top]} {
+        dict set cap_x $top $x
         set x [expr {$x + 3.0}]
     }
     set column_x [expr {$x + $outline_x / 2.0 + 1.0}]
     set x [expr {$column_x + $outline_x / 2.0 + 3.0}]
-    if {![dict exists $riser_x $bottom]} {
-        dict set riser_x $bottom $x
+    if {![dict exists $cap_x $bottom]} {
+        dict set cap_x $bottom $x
         set x [expr {$x + 3.0}]
     }
     lappend cap_columns [list $key $count $bottom $top $column_x]
@@ -344,34 +375,57 @@ dict for {net rx} $riser_x {
     dict set riser_span $net $ys
 }
 
-# Capacitor columns above the channels, so that no track runs under a plate,
-# each plate strapped in metal4 to its riser
+# Capacitor columns from the bottom channel up, each plate strapped in
+# metal4 to its riser
+set cap_span [dict create]
+set cap_bottom 2.0
 foreach column $cap_columns {
     lassign $column key count bottom top column_x
     lassign [dict get $sizes $key] type w l
     lassign [dict get $outlines $key] outline_x outline_y
-    set y [expr {$top_y + 4.0}]
+    set y $cap_bottom
     for {set i 0} {$i < $count} {incr i} {
         set cy [expr {$y + $outline_y / 2.0}]
         place [dict get $cells $key] $column_x $cy
-        rect metal4 [expr {[dict get $riser_x $top] - 0.6}] [expr {$cy - 2.0}] [expr {$column_x + 2.0}] [expr {$cy + 2.0}]
+        rect metal4 [expr {[dict get $cap_x $top] - 0.6}] [expr {$cy - 2.0}] [expr {$column_x + 2.0}] [expr {$cy + 2.0}]
         rect metal4 [expr {$column_x + $outline_x / 2.0 - 0.3}] [expr {$cy - 2.0}] \
-            [expr {[dict get $riser_x $bottom] + 0.6}] [expr {$cy + 2.0}]
-        dict lappend riser_span $bottom $cy
-        dict lappend riser_span $top $cy
+            [expr {[dict get $cap_x $bottom] + 0.6}] [expr {$cy + 2.0}]
+        dict lappend cap_span $bottom $cy
+        dict lappend cap_span $top $cy
         set y [expr {$y + $outline_y + 2.0}]
     }
 }
+set cap_top $y
 # The riser between the columns is widened into a plate along them, which
 # leaves no narrow notch between straps of the two columns.
 lassign [lindex $cap_columns 0] key count bottom top left_x
 lassign [lindex $cap_columns 1] key2 count2 bottom2 top2 right_x
 set left_edge [expr {$left_x + [lindex [dict get $outlines $key] 0] / 2.0 - 0.3}]
 set right_edge [expr {$right_x - [lindex [dict get $outlines $key2] 0] / 2.0 - 0.5}]
-rect metal4 $left_edge [expr {$top_y + 2.0}] $right_edge [expr {$y + 2.0}]
+rect metal4 $left_edge [expr {$cap_bottom - 2.0}] $right_edge [expr {$cap_top + 2.0}]
+
+# Metal5 straps from the capacitor risers to the nets' risers, between
+# the first capacitors' straps
+set strap_y [expr {$cap_bottom + [lindex [dict get $outlines miller] 1] + 1.0}]
+foreach net {XC OUT VSS} {
+    set rx [dict get $riser_x $net]
+    set cx [dict get $cap_x $net]
+    rect metal5 [expr {$rx - 0.8}] [expr {$strap_y - 0.8}] [expr {$cx + 0.8}] [expr {$strap_y + 0.8}]
+    foreach vx [list $rx $cx] {
+        rect via4 [expr {$vx - 0.7}] [expr {$strap_y - 0.7}] [expr {$vx + 0.7}] [expr {$strap_y + 0.7}]
+    }
+    dict lappend riser_span $net $strap_y
+    dict lappend cap_span $net $strap_y
+    set strap_y [expr {$strap_y + 8.0}]
+}
 
 dict for {net ys} $riser_span {
     set rx [dict get $riser_x $net]
+    rect metal4 [expr {$rx - 0.6}] [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] \
+        [expr {$rx + 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
+}
+dict for {net ys} $cap_span {
+    set rx [dict get $cap_x $net]
     rect metal4 [expr {$rx - 0.6}] [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] \
         [expr {$rx + 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
 }
@@ -392,11 +446,5 @@ foreach column $cap_columns {
     puts [format "vs_ota: %s column at x %.2f" [lindex $column 0] [lindex $column 4]]
 }
 puts [format "vs_ota: %d rows, %d channels, %d risers" [llength $rows] [dict size $channel_pins] [dict size $riser_x]]
-select top cell
-lassign [box size] size_x size_y
-set width [expr {$size_x * 0.005}]
-set height [expr {$size_y * 0.005}]
-puts [format "vs_ota: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-gds write $out_dir/vs_ota.gds
-puts "vs_ota: wrote $out_dir/vs_ota.gds"
+finish_cell vs_ota
 quit -noprompt
