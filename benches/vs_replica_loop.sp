@@ -1,6 +1,11 @@
 VS replica loop under mismatch with the drawn replica
 
 .include spice/vs_replica.spice
+
+* amplifier and bias from their schematics
+* The replica's configuration lists only the drawn replica: a block listed
+* there without a layout leaves every row on it unmet, so these two come in
+* here as plain includes.
 .include spice/vs_ota.spice
 .include spice/bias.spice
 
