@@ -430,13 +430,13 @@ dict for {net ys} $cap_span {
         [expr {$rx + 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
 }
 
-# Ports on their tracks
-foreach net {INP INN OUT IB EN AVDD VSS} {
+# Ports on their tracks, and X for probes
+foreach net {INP INN OUT IB EN AVDD VSS X} {
     foreach channel [dict keys $channel_pins] {
         if {[dict exists $track_y $channel,$net]} {
             set ty [dict get $track_y $channel,$net]
             lassign [dict get [lindex [dict get $assignments $channel] 1] $net] t x1 x2
-            mark $net metal3 [expr {$x1 - 1.2}] [expr {$ty - 0.4}] [expr {$x1 - 0.4}] [expr {$ty + 0.4}] 1
+            mark $net metal3 [expr {$x1 - 1.2}] [expr {$ty - 0.4}] [expr {$x1 - 0.4}] [expr {$ty + 0.4}] [expr {$net ne "X"}]
             break
         }
     }

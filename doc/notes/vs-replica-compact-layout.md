@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first draw of the compact vs_replica failed DRC with 15 KLayout m2.3ab and 26 Magic met2.3b errors (metal2 wider than 3 um closer than 0.28 um to other metal2), then with 8 Magic met2.3a errors (metal2 attached to wide metal2 closer than 0.28 um) at the dummy fingers.
+The first draw of the compact vs_replica failed DRC with 15 KLayout m2.3ab, 26 Magic met2.3b (metal2 wider than 3 um closer than 0.28 um to other metal2) and 36 Magic met2.3a errors (metal2 attached to wide metal2 closer than 0.28 um). Once the plates were moved away from the stripe ends, 8 met2.3a errors remained at the dummy fingers.
 
 ## Cause
 
