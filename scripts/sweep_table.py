@@ -98,6 +98,22 @@ def worst_sample(values):
     return where, values[where]
 
 
+def cell_views(run):
+    """The cells a run simulated, as a phrase: which were extracted and which schematics."""
+    folder = Path(run) / "netlists"
+    names = sorted(path.name for path in folder.glob("*.spice")) if folder.is_dir() else []
+    if not names:
+        raise TableError(f"{folder} holds no cell netlist")
+    schematic = [name[: -len(".schematic.spice")] for name in names if name.endswith(".schematic.spice")]
+    extracted = [name[: -len(".spice")] for name in names if not name.endswith(".schematic.spice")]
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(extracted))
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    return " and ".join(parts)
+
+
 # Tables
 
 
@@ -120,8 +136,8 @@ def linearity_table(run, command, status, samples):
     figures = read_figures(sample_folder(run, "linearity", where) / "command.log")
     lines = ["# DNL and INL at ff_hot over 200 mismatch samples", ""] + header(command, status)
     lines += [
-        "Each sample runs the linearity bench on the extracted ladder array with the schematic drivers, "
-        "replica loop and bias, and the numpy model solves all 1024 codes. "
+        f"Each sample runs the linearity bench on the cells as simulated ({cell_views(run)}), and the numpy "
+        "model solves all 1024 codes with the drawn wiring and the rails' networks added. "
         f"{len(dnl)} of {samples} samples gave a figure.",
         "",
         "| Figure | Worst | Median | 90th percentile | 99th percentile | Over 0.5 LSB | Over limit | Limit |",
@@ -167,8 +183,8 @@ def codes_table(run, command, status, asked):
     columns = {where: read_figures(sample_folder(run, "agreement", where) / "command.log") for where in samples}
     lines = ["# Transistor core at every code against the model, tt", ""] + header(command, status)
     lines += [
-        "Each sample simulates the whole core (extracted ladder array, schematic drivers, replica loop, buffer, "
-        "trim DAC, bias and test multiplexer) in an operating point at every code from 0 to 1023, trim code 64, "
+        f"Each sample simulates the whole core ({cell_views(run)}) "
+        "in an operating point at every code from 0 to 1023, trim code 64, "
         "into 5 kOhm. The model solves the same sample's ladder run. INL is the endpoint fit over codes 86 to 938 "
         "in LSB of that fit, VOUT DNL is taken over the same span, and TAP DNL over all codes against the average "
         f"step. The agreement limit is {AGREEMENT_LIMIT} LSB.",
