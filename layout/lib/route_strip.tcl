@@ -480,9 +480,8 @@ if {$flip} {
 
 select top cell
 lassign [box size] size_x size_y
-puts [format "$block: %d rows, %d trunks, %.2f x %.2f um, rails edge to edge over %.2f um" \
-    $row_count [llength $trunk_nets] [expr {$size_x * 0.005}] [expr {$size_y * 0.005}] \
-    [expr {$right_edge - $left_edge}]]
+puts [format "$block: %d rows, %d trunks, %.2f x %.2f um" $row_count [llength $trunk_nets] \
+    [expr {$size_x * 0.005}] [expr {$size_y * 0.005}]]
 gds write $out_dir/$block.gds
 puts "$block: wrote $out_dir/$block.gds"
 quit -noprompt
