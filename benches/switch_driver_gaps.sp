@@ -5,7 +5,7 @@ switch driver break-before-make gaps into one switch
 * supplies, the gate rail through the replica loop's output resistance
 VDD avdd 0 {vdd}
 VREFS vref 0 {vref}
-VVS vs_src 0 1.0
+VVS vs_src 0 {vs_rail}
 RVS vs_src vs 50
 CVS vs 0 20p
 
