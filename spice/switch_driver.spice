@@ -27,8 +27,8 @@ XP_GN GN NRB VS VS sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 as=11.6 ad=11.6 ps=80
 XN_GN GN NRB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * delay the PMOS turn-on until GN has fallen
-* Two L = 1.3 um stages give, with the drawn wiring, 2.1 ns of non-overlap at
-* ff_hot and 3.6 ns at ss_cold. Their nets carry about 8 fF of wiring, as much
+* Two L = 1.3 um stages give, with the drawn wiring, 1.9 ns of non-overlap at
+* ff_hot and 3.7 ns at ss_cold. Their nets carry about 8 fF of wiring, as much
 * as the next gate, so the delay is set on the extracted cell.
 XP_DL1 NO1 NRB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 as=0.244 ad=0.244 ps=3.38 pd=3.38
 XN_DL1 NO1 NRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.122 ad=0.122 ps=1.68 pd=1.68
@@ -49,8 +49,8 @@ XP_GP GP PXB AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32
 XN_GP GP PXB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * sense the actual PMOS gate level for the NMOS request
-* Three long-channel stages hold the NMOS off for 2.1 ns (ff_hot) to 3.6 ns
-* (ss_cold) after GP rises, with the drawn wiring.
+* Three long-channel stages hold the NMOS off for 2.0 ns (ff_hot) to 4.3 ns
+* (sf_cold, VS at 0.75 V) after GP rises, with the drawn wiring.
 XP_PS1 PS1 GP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 as=0.244 ad=0.244 ps=3.38 pd=3.38
 XN_PS1 PS1 GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.122 ad=0.122 ps=1.68 pd=1.68
 XP_PS2 PS2 PS1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 as=0.244 ad=0.244 ps=3.38 pd=3.38

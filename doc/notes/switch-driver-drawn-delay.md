@@ -8,7 +8,7 @@ switch_driver_gaps`), gave break-before-make gaps of 4.16 ns (on) and 4.29 ns
 (off) at tt, against 2.31 ns and 2.44 ns for its schematic in the same bench.
 At ss_cold they were 5.83 ns and 6.01 ns, and at sf_cold 5.41 ns and 5.69 ns,
 over the 5 ns limit. An earlier floorplan, with the sense chain at the far end
-of the cell from the NOR gate, also put 40 fF on PON and read 5.70 ns at tt.
+of the cell from the NOR gate, also put 40 fF on PON and gave 5.60 ns off at tt.
 
 ## Cause
 
