@@ -312,7 +312,16 @@ def test_codes_table_needs_every_figure(tmp_path):
     run = tmp_path / "run"
     folder = run / "spec" / "agreement" / "tt_sample_1"
     folder.mkdir(parents=True)
+    (run / "netlists").mkdir()
+    (run / "netlists" / "ladder_array.spice").write_text("* array\n")
     (run / "spec" / "values.csv").write_text("row,where,value\nmodel_agreement,tt sample 1,0.01\n")
     (folder / "command.log").write_text("inl_error_lsb = 0.01\ninl_error_code = 384\n")
     with pytest.raises(sweep_table.TableError, match="printed no"):
         sweep_table.codes_table(run, "make sweep-codes", 0, 1)
+
+
+def test_cell_views_name_extracted_and_schematic_cells(tmp_path):
+    print("a run folder with one extracted cell and one schematic")
+    assert sweep_table.cell_views(CASES / "sweep_linearity") == "extracted ladder_array and schematic switch_driver"
+    with pytest.raises(sweep_table.TableError, match="no cell netlist"):
+        sweep_table.cell_views(tmp_path)

@@ -1,0 +1,1 @@
+* stand-in for the extracted array of a sweep run

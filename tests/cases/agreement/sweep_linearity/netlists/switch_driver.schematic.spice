@@ -1,0 +1,1 @@
+* stand-in for the switch driver schematic of a sweep run
