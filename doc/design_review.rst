@@ -8,7 +8,10 @@ circuit simulation. A second reading of the plan later added cases S1 and S2.
 The first whole circuit, run with the sign-off's fixed seeds, added cases R1 to
 R4, and a reading of the changed replica loop added CR1 to CR4. A reading of
 the power-down mode, the larger MSB legs and the drawn blocks added P1 to P4,
-and a run of the signed-off macro in a fresh clone added R5 and R6.
+and a run of the signed-off macro in a fresh clone added R5 and R6. A reading
+of the plan for the whole macro, with the drawn core it builds on, added M1 to
+M4, and a run of the four drawn blocks in a fresh clone added R7 and R8. M2
+belongs to the assembled macro and is not built yet.
 Each row below gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it. A covering run that does not
 exist yet is marked pending, and stands in ``signoff/pending`` too.
@@ -264,3 +267,57 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
        segment, in the common-centroid centre of the array.
      - dnl_stretch over the 100 runs of ``make signoff``; the 200-sample
        table of ``make sweep-dnl``
+   * - M1
+     - The array's switches hang on one metal2 VREF rail 2 um wide and
+       601 um long (37.6 Ohm), labelled at one end, and on a VSS rail tied
+       to its bus only at the dummy columns. Legs see 2 to 36 Ohm of shared
+       rail against 7.8 Ohm switches. Added to the schematic ladder, the
+       rails moved the 512 carry at tt from +0.023 to +0.107 LSB. No row
+       sees them, because the extraction is capacitance only.
+     - serious
+     - A metal2 piece under each switch, joined by via stacks to metal5
+       plates with the pins at their centres, and the shunt's own return
+       strap. The array's script prints every path from a pin to a switch
+       source (at most 0.351 Ohm), writes no GDS over 0.5 Ohm, and writes
+       the plates as networks, which the model solves with the ladder.
+     - the rail rows of the wiring table from ``make layout`` and
+       ``tests/test_ladder_wiring.py`` (a pin at the plate's end fails);
+       dnl, inl, dnl_stretch and dnl_systematic of the linearity bench,
+       which prints the rails' shift of the 512 carry, DNL and INL; the
+       200-sample table of ``make sweep-dnl``
+   * - M3
+     - CI grew from 27 to 55 minutes, and the macro adds configurations.
+       The power-down fault reran a 160 us transient of the whole macro at
+       five corners one after another.
+     - serious
+     - The fault aims at a short bench with EN low from the start, the
+       long benches are shorter with their figures unchanged, and dac10
+       starts first with the most cores.
+     - the CPU-time table of the README; the time of the whole CI run
+   * - M4
+     - The replica budget protected its VREF strap, which the loop cancels,
+       and ignored each finger's wiring to the string and divider
+       junctions, which an earlier resistance extraction put at about
+       47 Ohm on the PMOS side.
+     - serious
+     - Each replica finger's path from its stripes to its junction is
+       printed and checked by the replica's script within 1 Ohm of the
+       ladder finger's (3.2 Ohm PMOS, 2.2 Ohm NMOS). The replica and the VS
+       amplifier are redrawn under 120,000 um2 each.
+     - the wiring lines of ``layout/vs_replica.tcl``; the rows
+       vs_floor_extracted (the loop with the replica extracted with
+       resistance, five samples at three corners) and the area rows of
+       ``signoff/vs_replica.toml`` and ``signoff/vs_ota.toml``
+   * - R7
+     - CI took 55 minutes against an aim of 40.
+     - minor
+     - As M3.
+     - the time of the whole CI run
+   * - R8
+     - With the operating system's own python3 first on PATH and an empty
+       HOME, ``make sim-function`` stops with "externally-managed-environment".
+     - minor
+     - The packages go into a virtual environment under build/venv, from
+       which every Python step of the Makefile and every command bench runs.
+     - ``make sim-function`` and ``make test`` on a fresh clone with
+       /usr/bin/python3 first on PATH and an empty HOME; .ci/run
