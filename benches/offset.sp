@@ -10,8 +10,9 @@ dac10 offset at code 128 before and after trim
 .include spice/test_mux.spice
 .include spice/dac_core.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=1 b8=0 b9=0
-.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 t6=1
+* Every operating point here needs gmin stepping, so the plain Newton attempt
+* before it is skipped.
+.options noopiter
 
 VAVDD avdd 0 {vdd}
 VREFSRC vref_src 0 {vref}
@@ -19,16 +20,16 @@ RREF vref_src vref 2
 IBIAS avdd ibias 5u
 
 * code 128
-VC0 c0_src 0 {b0*vdd}
-VC1 c1_src 0 {b1*vdd}
-VC2 c2_src 0 {b2*vdd}
-VC3 c3_src 0 {b3*vdd}
-VC4 c4_src 0 {b4*vdd}
-VC5 c5_src 0 {b5*vdd}
-VC6 c6_src 0 {b6*vdd}
-VC7 c7_src 0 {b7*vdd}
-VC8 c8_src 0 {b8*vdd}
-VC9 c9_src 0 {b9*vdd}
+VC0 c0_src 0 0
+VC1 c1_src 0 0
+VC2 c2_src 0 0
+VC3 c3_src 0 0
+VC4 c4_src 0 0
+VC5 c5_src 0 0
+VC6 c6_src 0 0
+VC7 c7_src 0 {vdd}
+VC8 c8_src 0 0
+VC9 c9_src 0 0
 RC0 c0_src c0 1k
 RC1 c1_src c1 1k
 RC2 c2_src c2 1k
@@ -40,14 +41,14 @@ RC7 c7_src c7 1k
 RC8 c8_src c8 1k
 RC9 c9_src c9 1k
 
-* trim word, test mode off
-VT0 t0_src 0 {t0*vdd}
-VT1 t1_src 0 {t1*vdd}
-VT2 t2_src 0 {t2*vdd}
-VT3 t3_src 0 {t3*vdd}
-VT4 t4_src 0 {t4*vdd}
-VT5 t5_src 0 {t5*vdd}
-VT6 t6_src 0 {t6*vdd}
+* trim word at zero (64), test mode off
+VT0 t0_src 0 0
+VT1 t1_src 0 0
+VT2 t2_src 0 0
+VT3 t3_src 0 0
+VT4 t4_src 0 0
+VT5 t5_src 0 0
+VT6 t6_src 0 {vdd}
 RT0 t0_src t0 1k
 RT1 t1_src t1 1k
 RT2 t2_src t2 1k
@@ -78,29 +79,33 @@ set corner_vdd = $&v(avdd)
 let untrimmed = v(vout) / (v(vref_src) / 1024) - 128
 set untrimmed_lsb = $&untrimmed
 
+* move to 27 C and 1.8 V
+* The sources are altered in place, not by alterparam and reset, because
+* each reset loads the models and the netlist again.
+alter vavdd dc=1.8
+alter vc7 dc=1.8
+option temp=27
+
 * successive approximation at 27 C and 1.8 V
 * Keep the largest code whose output is at or below the ideal 0.150 V.
 set code = 0
 foreach weight 64 32 16 8 4 2 1
   let trial = $code + $weight
   set trial_code = $&trial
-  let b0 = trial - 2 * floor(trial / 2)
-  let b1 = floor(trial / 2) - 2 * floor(trial / 4)
-  let b2 = floor(trial / 4) - 2 * floor(trial / 8)
-  let b3 = floor(trial / 8) - 2 * floor(trial / 16)
-  let b4 = floor(trial / 16) - 2 * floor(trial / 32)
-  let b5 = floor(trial / 32) - 2 * floor(trial / 64)
-  let b6 = floor(trial / 64)
-  alterparam t0=$&b0
-  alterparam t1=$&b1
-  alterparam t2=$&b2
-  alterparam t3=$&b3
-  alterparam t4=$&b4
-  alterparam t5=$&b5
-  alterparam t6=$&b6
-  alterparam vdd=1.8
-  reset
-  option temp=27
+  let t0 = 1.8 * (trial - 2 * floor(trial / 2))
+  let t1 = 1.8 * (floor(trial / 2) - 2 * floor(trial / 4))
+  let t2 = 1.8 * (floor(trial / 4) - 2 * floor(trial / 8))
+  let t3 = 1.8 * (floor(trial / 8) - 2 * floor(trial / 16))
+  let t4 = 1.8 * (floor(trial / 16) - 2 * floor(trial / 32))
+  let t5 = 1.8 * (floor(trial / 32) - 2 * floor(trial / 64))
+  let t6 = 1.8 * floor(trial / 64)
+  alter vt0 dc=$&t0
+  alter vt1 dc=$&t1
+  alter vt2 dc=$&t2
+  alter vt3 dc=$&t3
+  alter vt4 dc=$&t4
+  alter vt5 dc=$&t5
+  alter vt6 dc=$&t6
   op
   let error = v(vout) / (v(vref_src) / 1024) - 128
   echo "trial $trial_code error $&error LSB"
@@ -121,23 +126,20 @@ end
 if $compare_next = 1
   let trial = $code + 1
   set trial_code = $&trial
-  let b0 = trial - 2 * floor(trial / 2)
-  let b1 = floor(trial / 2) - 2 * floor(trial / 4)
-  let b2 = floor(trial / 4) - 2 * floor(trial / 8)
-  let b3 = floor(trial / 8) - 2 * floor(trial / 16)
-  let b4 = floor(trial / 16) - 2 * floor(trial / 32)
-  let b5 = floor(trial / 32) - 2 * floor(trial / 64)
-  let b6 = floor(trial / 64)
-  alterparam t0=$&b0
-  alterparam t1=$&b1
-  alterparam t2=$&b2
-  alterparam t3=$&b3
-  alterparam t4=$&b4
-  alterparam t5=$&b5
-  alterparam t6=$&b6
-  alterparam vdd=1.8
-  reset
-  option temp=27
+  let t0 = 1.8 * (trial - 2 * floor(trial / 2))
+  let t1 = 1.8 * (floor(trial / 2) - 2 * floor(trial / 4))
+  let t2 = 1.8 * (floor(trial / 4) - 2 * floor(trial / 8))
+  let t3 = 1.8 * (floor(trial / 8) - 2 * floor(trial / 16))
+  let t4 = 1.8 * (floor(trial / 16) - 2 * floor(trial / 32))
+  let t5 = 1.8 * (floor(trial / 32) - 2 * floor(trial / 64))
+  let t6 = 1.8 * floor(trial / 64)
+  alter vt0 dc=$&t0
+  alter vt1 dc=$&t1
+  alter vt2 dc=$&t2
+  alter vt3 dc=$&t3
+  alter vt4 dc=$&t4
+  alter vt5 dc=$&t5
+  alter vt6 dc=$&t6
   op
   let error = v(vout) / (v(vref_src) / 1024) - 128
   echo "trial $trial_code error $&error LSB"
@@ -148,22 +150,22 @@ end
 
 * trimmed offset back at the corner's conditions
 let chosen = $code
-let b0 = chosen - 2 * floor(chosen / 2)
-let b1 = floor(chosen / 2) - 2 * floor(chosen / 4)
-let b2 = floor(chosen / 4) - 2 * floor(chosen / 8)
-let b3 = floor(chosen / 8) - 2 * floor(chosen / 16)
-let b4 = floor(chosen / 16) - 2 * floor(chosen / 32)
-let b5 = floor(chosen / 32) - 2 * floor(chosen / 64)
-let b6 = floor(chosen / 64)
-alterparam t0=$&b0
-alterparam t1=$&b1
-alterparam t2=$&b2
-alterparam t3=$&b3
-alterparam t4=$&b4
-alterparam t5=$&b5
-alterparam t6=$&b6
-alterparam vdd=$corner_vdd
-reset
+let t0 = $corner_vdd * (chosen - 2 * floor(chosen / 2))
+let t1 = $corner_vdd * (floor(chosen / 2) - 2 * floor(chosen / 4))
+let t2 = $corner_vdd * (floor(chosen / 4) - 2 * floor(chosen / 8))
+let t3 = $corner_vdd * (floor(chosen / 8) - 2 * floor(chosen / 16))
+let t4 = $corner_vdd * (floor(chosen / 16) - 2 * floor(chosen / 32))
+let t5 = $corner_vdd * (floor(chosen / 32) - 2 * floor(chosen / 64))
+let t6 = $corner_vdd * floor(chosen / 64)
+alter vt0 dc=$&t0
+alter vt1 dc=$&t1
+alter vt2 dc=$&t2
+alter vt3 dc=$&t3
+alter vt4 dc=$&t4
+alter vt5 dc=$&t5
+alter vt6 dc=$&t6
+alter vavdd dc=$corner_vdd
+alter vc7 dc=$corner_vdd
 option temp=$corner_temp
 op
 let trimmed = v(vout) / (v(vref_src) / 1024) - 128
