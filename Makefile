@@ -88,13 +88,18 @@ test: packages logic layout
 # mostly single-threaded, and each one's output is printed whole once all
 # have ended. Every configuration runs even after one fails, and the target
 # fails at the end.
+# dac10 sets the length of the whole run, so it starts first and the drawn
+# blocks' configurations run at a lower priority on the cores it leaves idle.
 SIGNOFF_LOGS := build/signoff-logs
+SIGNOFF_FIRST := $(CONFIG)
+SIGNOFF_NICE ?= 10
 signoff: packages logic layout
 	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
-	@for config in $(CONFIGS); do \
+	@for config in $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config, log in $(SIGNOFF_LOGS)/$$name.log"; \
-	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	  priority=$(SIGNOFF_NICE); [ "$$config" = "$(SIGNOFF_FIRST)" ] && priority=0; \
+	  echo "signoff run $$config at niceness $$priority, log in $(SIGNOFF_LOGS)/$$name.log"; \
+	  ( nice -n $$priority $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
 	wait
 	@status=0; \
