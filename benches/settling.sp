@@ -17,26 +17,26 @@ VREFSRC vref_src 0 pwl(0 0 10u {vref})
 RREF vref_src vref 2
 IBIAS avdd ibias pwl(0 0 10u 5u)
 
-* code 86, a step to 938 at 40 us and back at 50 us
+* code 86, a step to 938 at 20 us and back at 25 us
 VC0 c0_src 0 pwl(0 0 10u 0)
 RC0 c0_src code0 1k
 VC1 c1_src 0 pwl(0 0 10u {vdd})
 RC1 c1_src code1 1k
-VC2 c2_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.001u 0 50u 0 50.001u {vdd})
+VC2 c2_src 0 pwl(0 0 10u {vdd} 20u {vdd} 20.001u 0 25u 0 25.001u {vdd})
 RC2 c2_src code2 1k
-VC3 c3_src 0 pwl(0 0 10u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+VC3 c3_src 0 pwl(0 0 10u 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 RC3 c3_src code3 1k
-VC4 c4_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.001u 0 50u 0 50.001u {vdd})
+VC4 c4_src 0 pwl(0 0 10u {vdd} 20u {vdd} 20.001u 0 25u 0 25.001u {vdd})
 RC4 c4_src code4 1k
-VC5 c5_src 0 pwl(0 0 10u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+VC5 c5_src 0 pwl(0 0 10u 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 RC5 c5_src code5 1k
-VC6 c6_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.001u 0 50u 0 50.001u {vdd})
+VC6 c6_src 0 pwl(0 0 10u {vdd} 20u {vdd} 20.001u 0 25u 0 25.001u {vdd})
 RC6 c6_src code6 1k
-VC7 c7_src 0 pwl(0 0 10u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+VC7 c7_src 0 pwl(0 0 10u 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 RC7 c7_src code7 1k
-VC8 c8_src 0 pwl(0 0 10u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+VC8 c8_src 0 pwl(0 0 10u 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 RC8 c8_src code8 1k
-VC9 c9_src 0 pwl(0 0 10u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0)
+VC9 c9_src 0 pwl(0 0 10u 0 20u 0 20.001u {vdd} 25u {vdd} 25.001u 0)
 RC9 c9_src code9 1k
 * trim at zero (64), test mode off
 VT6 t6_src 0 pwl(0 0 10u {vdd})
@@ -62,22 +62,41 @@ RTEST test_out 0 10meg
 .control
 set num_threads=1
 save v(vout) v(vref_src)
-tran 2n 60u
+tran 2n 30u
 
 * settled values and the half-LSB band
-meas tran vref_v find v(vref_src) at=59.9u
-meas tran high_final find v(vout) at=49.9u
-meas tran low_final find v(vout) at=59.9u
+meas tran vref_v find v(vref_src) at=29.9u
+meas tran high_final find v(vout) at=24.9u
+meas tran low_final find v(vout) at=29.9u
 let band = vref_v / 2048
+
+* Each level is held 5 us. Stop if the output still moves by a tenth of the
+* band over the last 2 us of a level, since its end would not be its settled
+* value.
+meas tran start_before find v(vout) at=17.9u
+meas tran high_before find v(vout) at=22.9u
+meas tran low_before find v(vout) at=27.9u
+meas tran start_final find v(vout) at=19.9u
+let drift = unitvec(3)
+let drift[0] = abs(start_final - start_before)
+let drift[1] = abs(high_final - high_before)
+let drift[2] = abs(low_final - low_before)
+let drift_max = vecmax(drift)
+if drift_max > band / 10
+  echo "error: VOUT moves $&drift_max V over the last 2 us of a level, so it has not settled"
+  quit 1
+end
 
 * last exit from the band after each step
 let rise_error = abs(v(vout) - high_final)
 let fall_error = abs(v(vout) - low_final)
-meas tran rise_last when rise_error=band cross=last from=40u to=49.9u
-meas tran fall_last when fall_error=band cross=last from=50u to=59.9u
-let settle_rise = (rise_last - 40u) * 1e6
-let settle_fall = (fall_last - 50u) * 1e6
+meas tran rise_last when rise_error=band cross=last from=20u to=24.9u
+meas tran fall_last when fall_error=band cross=last from=25u to=29.9u
+let settle_rise = (rise_last - 20u) * 1e6
+let settle_fall = (fall_last - 25u) * 1e6
 let swing = high_final - low_final
+let drift_uv = drift_max * 1e6
+echo "level_drift_uv = $&drift_uv"
 echo "swing_v = $&swing"
 echo "settle_us = $&settle_rise"
 echo "settle_fall_us = $&settle_fall"
