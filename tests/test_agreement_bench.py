@@ -159,6 +159,22 @@ def test_missing_core_file_fails(tmp_path):
 # Draw order
 
 
+def test_core_deck_drives_each_code():
+    print("reading the generated core deck")
+    text = agreement.deck_text("header.spice", "cells.spice", "core.spice", 1.8, 1.2, [86, 938])
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert len(options) == 1
+    assert {"klu", "noopiter", "reltol=1e-6", "vntol=1e-9", "abstol=1e-14"} <= set(options[0].split())
+    assert "set num_threads=1" in text
+    blocks = re.split(r"^\* code (?=\d)", text, flags=re.M)[1:]
+    assert len(blocks) == 2
+    for block, code in zip(blocks, [86, 938]):
+        levels = dict(re.findall(r"alter vc(\d) dc=(\S+)", block))
+        assert [float(levels[str(k)]) > 0 for k in range(10)] == [bool(code >> k & 1) for k in range(10)]
+        assert block.count("\nop\n") == 1
+        assert f'echo "code {code}"' in block
+
+
 def test_core_follows_the_ladder_run_order():
     print("reordering the core after the ladder run's deck")
     text, order = agreement.draw_order(

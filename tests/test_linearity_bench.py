@@ -211,6 +211,19 @@ def test_deck_drives_each_code():
     assert "RREF vref_src vref 2.0" in text
 
 
+def test_decks_keep_their_tolerances():
+    print("reading the options of both generated decks")
+    ladder = linearity.deck_text("header.spice", "cells.spice", 1.8, 1.2, [341, 512])
+    blocks = linearity.block_deck_text("header.spice", "cells.spice", 1.8, [0.05, 0.3, 0.55], 87.0)
+    for text in (ladder, blocks):
+        options = [line for line in text.splitlines() if line.startswith(".options")]
+        assert len(options) == 1
+        words = options[0].split()
+        assert "noopiter" in words
+        assert {"reltol=1e-6", "vntol=1e-9", "abstol=1e-14"} <= set(words)
+    assert "klu" not in blocks
+
+
 # Buffer, trim, rung metal and noise
 
 MODEL_CASES = ROOT / "tests" / "cases" / "model"
