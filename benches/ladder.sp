@@ -5,7 +5,7 @@ ladder with its drivers and the VS loop, static codes and the 511 to 512 step
 .include spice/vs_replica.spice
 .include spice/vs_ota.spice
 
-.options reltol=1e-5 vntol=1e-7
+.options klu reltol=1e-5 vntol=1e-7
 
 * supplies
 VDD avdd 0 {vdd}
