@@ -16,8 +16,8 @@ RUN = "signoff sim signoff/dac10.toml settling --corner tt"
 VREF = 1.2
 
 # Step instants and the ends of each settled level, as in the bench
-RISE = (40e-6, 49.9e-6)
-FALL = (50e-6, 59.9e-6)
+RISE = (20e-6, 24.9e-6)
+FALL = (25e-6, 29.9e-6)
 
 
 def settle_time(time, value, step, end, band):
