@@ -108,7 +108,8 @@ signoff: packages logic layout
 	  name=$$(basename $$config .toml); \
 	  priority=$(SIGNOFF_NICE); [ "$$config" = "$(SIGNOFF_FIRST)" ] && priority=0; \
 	  echo "signoff run $$config at niceness $$priority, log in $(SIGNOFF_LOGS)/$$name.log"; \
-	  ( nice -n $$priority $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	  ( nice -n $$priority /usr/bin/time -o $(SIGNOFF_LOGS)/$$name.time -f "%e %U %S" \
+	      $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
 	wait
 	@status=0; \
@@ -118,6 +119,11 @@ signoff: packages logic layout
 	  cat $(SIGNOFF_LOGS)/$$name.log; \
 	  code=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null || echo missing); \
 	  [ "$$code" = 0 ] || { echo "signoff run $$config ended with status $$code"; status=1; }; \
+	done; \
+	echo "configuration, wall seconds, CPU seconds"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  tail -1 $(SIGNOFF_LOGS)/$$name.time 2>/dev/null | awk -v name=$$name 'NF == 3 {printf "%s, %.0f, %.0f\n", name, $$1, $$2 + $$3; found = 1} END {if (!found) print name ", no time recorded"}'; \
 	done; \
 	exit $$status
 
