@@ -17,7 +17,7 @@ foreach {name value} {places {} rails {} edge_pins {} flip 0 budgets {}} {
 }
 set rail_width 1.0
 set rail_pitch 1.6
-set sheet [dict create metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047]
+source layout/lib/wiring.tcl
 set via_ohms [dict create via1 4.5 via2 3.41 via3 3.41]
 
 # Terminals of one transistor at its place, relative to the row's centre line
@@ -331,10 +331,6 @@ proc add_ohms {net ohms} {
     global series_ohms
     dict set series_ohms $net [expr {([dict exists $series_ohms $net] ? [dict get $series_ohms $net] : 0.0) + $ohms}]
 }
-proc wire_ohms {layer length width} {
-    global sheet
-    return [expr {[dict get $sheet $layer] * abs($length) / $width}]
-}
 
 # Stubs, tracks, vias
 set drawn_tracks [dict create]
@@ -349,7 +345,7 @@ dict for {channel list} $stubs {
         if {$layer eq "metal2"} {
             rect metal2 [expr {$x - $stub_half}] [expr {min($ys, $yt - $half)}] [expr {$x + $stub_half}] [expr {max($ys, $yt + $half)}]
             rect via2 [expr {$x - $stub_half}] [expr {$yt - $half}] [expr {$x + $stub_half}] [expr {$yt + $half}]
-            add_ohms $net [expr {[wire_ohms metal2 [expr {$yt - $ys}] [expr {2 * $stub_half}]] + [dict get $via_ohms via2]}]
+            add_ohms $net [expr {[sheet_ohms metal2 [expr {$yt - $ys}] [expr {2 * $stub_half}]] + [dict get $via_ohms via2]}]
         } else {
             # drop from metal2 to metal4 in steps of 0.6 um
             rect via2 [expr {$x - $stub_half}] [expr {$ys - $stub_half}] [expr {$x + $stub_half}] [expr {$ys + $stub_half}]
@@ -358,7 +354,7 @@ dict for {channel list} $stubs {
             rect via3 [expr {$x - $stub_half}] [expr {$ys - $stub_half}] [expr {$x + $stub_half}] [expr {$ys + $stub_half}]
             rect metal4 [expr {$x - 0.3}] [expr {min($ys, $yt - $half)}] [expr {$x + 0.3}] [expr {max($ys + 0.3, $yt + $half)}]
             rect via3 [expr {$x - $stub_half}] [expr {$yt - $stub_half}] [expr {$x + $stub_half}] [expr {$yt + $stub_half}]
-            set ohms [expr {[wire_ohms metal4 [expr {$ys - $yt}] 0.6] + [dict get $via_ohms via2] \
+            set ohms [expr {[sheet_ohms metal4 [expr {$ys - $yt}] 0.6] + [dict get $via_ohms via2] \
                 + 2 * [dict get $via_ohms via3]}]
             add_ohms $net $ohms
             if {![dict exists $drain_ohms $channel,$net] || $ohms > [dict get $drain_ohms $channel,$net]} {
@@ -376,10 +372,10 @@ dict for {key value} $track_of {
     rect metal3 $a [expr {$yt - $width / 2.0}] $b [expr {$yt + $width / 2.0}]
     dict lappend drawn_tracks $net [list $channel $yt $a]
     if {[lsearch -exact $rails $net] >= 0} {
-        dict lappend rail_ohms $net [wire_ohms metal3 [expr {$b - $a}] $width]
+        dict lappend rail_ohms $net [sheet_ohms metal3 [expr {$b - $a}] $width]
     } else {
-        dict set track_ohms $channel,$net [wire_ohms metal3 [expr {$b - $a}] $width]
-        add_ohms $net [wire_ohms metal3 [expr {$b - $a}] $width]
+        dict set track_ohms $channel,$net [sheet_ohms metal3 [expr {$b - $a}] $width]
+        add_ohms $net [sheet_ohms metal3 [expr {$b - $a}] $width]
     }
 }
 
@@ -409,7 +405,7 @@ foreach net $trunk_nets {
     foreach yt $ys {
         rect via3 [expr {$x - $half}] [expr {$yt - 0.25}] [expr {$x + $half}] [expr {$yt + 0.25}]
     }
-    add_ohms $net [expr {[wire_ohms metal4 [expr {$high - $low}] $trunk_width] \
+    add_ohms $net [expr {[sheet_ohms metal4 [expr {$high - $low}] $trunk_width] \
         + [llength $ys] * [dict get $via_ohms via3]}]
     if {[dict exists $pin_box $net]} {
         set pin_y [expr {$edge eq "top" ? $high : $low}]
@@ -417,7 +413,7 @@ foreach net $trunk_nets {
             lassign $t channel yt
             if {[dict exists $drain_ohms $channel,$net]} {
                 set ohms [expr {[dict get $drain_ohms $channel,$net] + [dict get $track_ohms $channel,$net] \
-                    + [dict get $via_ohms via3] + [wire_ohms metal4 [expr {$pin_y - $yt}] $trunk_width]}]
+                    + [dict get $via_ohms via3] + [sheet_ohms metal4 [expr {$pin_y - $yt}] $trunk_width]}]
                 if {![dict exists $wiring $net] || $ohms > [dict get $wiring $net]} {
                     dict set wiring $net $ohms
                 }
