@@ -21,6 +21,10 @@ WHERE = re.compile(
 )
 NOT_RUN = "not run"
 
+# A figure of the drawn layout, such as a cell's area, is taken at no corner
+LAYOUT_WHERE = re.compile(r"^the bounding box of (?P<cell>\w+)$")
+LAYOUT = "layout"
+
 
 class TableError(Exception):
     pass
@@ -74,12 +78,16 @@ def read_values(paths):
                 raise TableError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
             row, where, text, unit, netlist = (field.strip() for field in fields)
             match = WHERE.match(where)
+            layout = LAYOUT_WHERE.match(where)
             try:
                 number_value = float(text)
             except ValueError:
                 number_value = math.nan
-            if not row or match is None or not math.isfinite(number_value):
+            if not row or (match is None and layout is None) or not math.isfinite(number_value):
                 raise TableError(f"{path}:{number}: cannot read {','.join(fields)!r}")
+            if layout:
+                merged[row, where] = Value(row, where, LAYOUT, None, number_value, unit, netlist, extracted, None)
+                continue
             sample = match["sample"]
             merged[row, where] = Value(row, where, match["corner"], int(sample) if sample else None,
                                        number_value, unit, netlist, extracted, match["statistic"])
@@ -136,6 +144,8 @@ def source_of(bench, values, root="."):
         return "model"
     if bench is not None and "no_corners" in bench:
         return "logic"
+    if values and all(value.corner == LAYOUT for value in values):
+        return "layout"
 
     # signoff marks a run with any schematic block as schematic, so a deck that
     # holds an extracted cell is found by its text
@@ -198,7 +208,7 @@ def summarize(row, values, bench=None, root="."):
         runs = ", ".join(f"{corner} ({len(numbers)} samples, {statistic})" for corner, numbers in by_corner.items())
     else:
         points = [(value.value, value.where) for value in values]
-        typical_numbers = [value.value for value in values if value.corner == "tt"]
+        typical_numbers = [value.value for value in values if value.corner in ("tt", LAYOUT)]
         typical = statistics.median(typical_numbers) if typical_numbers else None
         corners = {}
         for value in values:

@@ -6,6 +6,7 @@ import shutil
 import pytest
 
 from scripts.datasheet_table import (
+    LAYOUT,
     NOT_RUN,
     TABLE_BEGIN,
     TableError,
@@ -167,3 +168,14 @@ def test_missing_configuration_fails():
 def test_value_in_another_unit_fails():
     with pytest.raises(TableError):
         summary_of("settling", "wrong_unit.csv")
+
+
+def test_layout_figure_reads_without_a_corner(tmp_path):
+    print("an area figure, taken from the bounding box at no corner")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nblock_area,the bounding box of vs_ota,108254.5,um2,layout\n")
+    values = read_values([path])["block_area"]
+    assert values[0].corner == LAYOUT
+    summary = summarize({"name": "block_area", "max": 120000, "unit": "um2"}, values)
+    assert summary.typical == summary.worst_value == 108254.5
+    assert summary.source == "layout"

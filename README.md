@@ -38,49 +38,66 @@ sequencer steps the ladder through its ten carries for the production tester.
 
 ## Results
 
-The ladder array, the replica, the VS amplifier, the buffer and the trim DAC
-are drawn in Magic, and each passes DRC and LVS in its own configuration. Every
+Every analog block is drawn in Magic: the ladder array, the replica, the VS
+amplifier, the buffer, the trim DAC, the switch driver, the bias mirror and the
+test mux. Each passes DRC and LVS in its own configuration, and every
 transistor bench of the macro simulates them as extracted (capacitance only),
-with the bias mirror, switch drivers and test mux as schematics, marked
-"extracted" below. DNL and INL come from the numpy model with every resistance
-and switch solved from the extracted array in each sample. All figures come
-from one run of `make signoff` (the CI run, `.ci/run` in a fresh clone) at
-commit b25dabe, at the five corners tt, ss_cold, ff_hot, sf_cold and fs_cold.
-Worst is the worst corner or sample. The datasheet lists every row.
+marked "extracted" below. DNL and INL come from the numpy model with every
+resistance and switch solved from the extracted array in each sample, and with
+the drawn wiring and the array's VREF and VSS plates added as resistor
+networks. The figures come from one run of `make signoff` (the CI run, `.ci/run`
+in a fresh clone) at commit 7829b01, at the five corners tt, ss_cold, ff_hot,
+sf_cold and fs_cold. Worst is the worst corner or sample. The datasheet lists
+every row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DNL over all codes, 20 seeds | within 0.9 LSB | 0.273 LSB | sf_cold, sample 1 | model, extracted |
-| DNL stretch goal (printed) | within 0.5 LSB | 0.273 LSB, met in all 100 runs | sf_cold, sample 1 | model, extracted |
-| INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.178 LSB | sf_cold, sample 1 | model, extracted |
-| Model against the transistors, INL at 17 codes, 5 seeds | within 0.2 LSB | 0.030 LSB | sf_cold, sample 1 | model and extracted |
+| DNL over all codes, 20 seeds | within 0.9 LSB | 0.288 LSB | ff_hot, sample 16 | model, extracted |
+| DNL stretch goal (printed) | within 0.5 LSB | 0.288 LSB, met in all 100 runs | ff_hot, sample 16 | model, extracted |
+| INL, endpoint fit over 0.1 V to 1.1 V, 20 seeds | within 1.5 LSB | 0.226 LSB | ff_hot, sample 16 | model, extracted |
+| Model against the transistors, INL at 17 codes, 5 seeds | within 0.2 LSB | 0.040 LSB | sf_cold, sample 4 | model and extracted |
 | Output error at codes 86, 128, 511, 512, 938 from power-up, untrimmed | at most 4 LSB | 0.88 LSB | sf_cold | extracted |
 | Switch-resistance error at the 511 to 512 carry | within 0.2 LSB | -0.049 LSB | sf_cold | extracted |
-| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.43 LSB | sf_cold, sample 3 | extracted |
+| Offset at code 128 after trim, 10 seeds | within 2 LSB | -0.40 LSB | sf_cold, sample 4 | extracted |
 | Settling of a 0.1 V to 1.1 V step to 0.5 LSB | at most 2 us | 0.42 us | tt | extracted |
 | Supply current at code 512, load excluded | at most 350 uA | 277.5 uA | tt | extracted |
 | Power-down current, EN low, IBIAS excluded | at most 1 uA | 0.029 uA | ff_hot | extracted |
-| Sequencer leakage from the flow's power report (quoted, not in the row above) | none | 672 nA | ff_100C_1v95 | routed |
-| Wake-up after 100 us of power-down, codes 512 and 86, and with VS at 0 V | at most 10 us | 6.40 us | sf_cold | extracted |
+| Power-down current with EN low from the start | at most 1 uA | 0.014 uA | ff_hot | extracted |
+| Sequencer leakage from the flow's power report (quoted, not in the rows above) | none | 672 nA | ff_100C_1v95 | routed |
+| Wake-up after 100 us of power-down, codes 512 and 86, and with VS at 0 V | at most 10 us | 6.43 us | sf_cold | extracted |
 | VOUT while AVDD ramps with EN low, 10 pF | at most 50 mV | 11.5 mV | ss_cold | extracted |
 | Buffer phase margin into 10 pF and 5 kOhm | at least 45 deg | 60.2 deg | ff_hot | extracted |
-| Replica-loop phase margin under mismatch, 20 seeds | at least 45 deg | 69.7 deg | sf_cold, sample 8 | extracted |
-| VS rail under mismatch, 20 seeds | 0.75 V to AVDD - 0.1 V | 0.822 V, and 0.597 V below AVDD | sf_cold, fs_cold | extracted |
-| Switch driver break-before-make gaps | 1 ns to 5 ns | 1.98 ns to 3.76 ns | ff_hot, sf_cold | extracted |
-| Drawn blocks, DRC and LVS | no error, a match | clean, match in all five | | layout |
+| Replica-loop phase margin under mismatch, 20 seeds | at least 45 deg | 68.1 deg | sf_cold, sample 19 | extracted |
+| VS rail under mismatch, 20 seeds | 0.75 V to AVDD - 0.1 V | 0.823 V, and 0.593 V below AVDD | sf_cold, fs_cold | extracted |
+| VS under mismatch with the replica extracted with resistance, 5 seeds | at least 0.75 V | 0.897 V | ss_cold, sample 2 | extracted (rc) |
+| Switch driver break-before-make gaps, in the macro | 1 ns to 5 ns | 1.91 ns to 3.86 ns | ff_hot, sf_cold | extracted |
+| Array rail paths, each pin to every switch source | at most 0.5 Ohm | 0.351 Ohm | vss_rail_shunt | layout script |
+| Replica and VS amplifier area | at most 120,000 um2 each | 98,743 and 108,254 um2 | | layout |
+| Drawn blocks, DRC and LVS | no error, a match | clean, match in all eight | | layout |
 | Sequencer slack, slow and fast corners, 5 % derate | not negative | setup 2397 ns, hold 0.10 ns | fast | routed |
 | Planted faults (five in dac10, one layout fault in each of ladder_array, vs_replica, buffer and trim_dac) | each caught | 9 of 9 caught | | |
 
 The sequencer runs in d_cosim, which draws no supply current, so its leakage
 of 672 nA at the fast, hot library adds to the power-down current of the
-analog part. VS settles within 10 mV of its operating point 51 us after
-power-up at tt and 102 us at ff_hot, the slowest corner (vs_loop bench). The
-wiring resistances of the drawn array are printed by `make layout`. The
-transistor benches cannot see them, since the array is extracted with
-capacitance only, and the linearity bench adds them in the model, where they
-move the 512 carry by +0.0046 LSB at tt. The shortest bench of each block was
-also run at six crossings of the ranges outside CI with the earlier schematic
-blocks, and every row held there (`doc/crossings.md`).
+analog part. VS settles within 10 mV of its operating point 52 us after
+power-up at tt and 102 us at ff_hot, the slowest corner (vs_loop bench).
+
+The array's wiring table, printed by `make layout`, lists every leg and rung
+path, every path from the VREF or VSS pin to a switch source, and the NMOS
+drain straps. The transistor benches cannot see these resistances, since the
+array is extracted with capacitance only, so the linearity bench adds them in
+the model. At tt they move the 512 carry by +0.0027 LSB, of which the rails
+-0.0013 LSB, and the rails move the INL by at most 0.0032 LSB. The 200-sample
+sweep at ff_hot with the rails in the model (`make sweep-dnl`, commit d7c47fb)
+gave a worst DNL of 0.294 LSB and no sample over 0.5 LSB. The shortest bench
+of each block was also run at six crossings of the ranges outside CI with the
+earlier schematic blocks, and every row held there (`doc/crossings.md`).
+
+The offsets before trim and the buffer's offset sigma differ from the earlier
+runs (1.15 mV then, 1.45 mV now, against 2.3 mV). The likely cause is the
+order of the mismatch draws, which changes when blocks are extracted with
+other device names, as doc/notes/agreement-mismatch-draw-order.md describes;
+this was not checked sample by sample. Every row is still met.
 
 The function bench at typical gives the plot below.
 
@@ -97,11 +114,11 @@ conditions, electrical characteristics and the production test procedure.
 
 You need the machine's `signoff` command, ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog 13, Magic 8.3 with the kit's set-up, the SKY130 PDK under
-`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with the
-packages in `requirements.txt`. `signoff`
-is the project's sign-off: it runs every bench at every corner and holds each
-figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that every failure stands in
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and any Python 3 that
+can make a virtual environment (on Debian, python3-venv). `signoff` is the
+project's sign-off: it runs every bench at every corner and holds each figure
+to the specification. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`.
 
 On a fresh clone, run the typical function bench and plot VOUT against code
@@ -110,9 +127,12 @@ into `doc/figures/function_tt.png`, then run the tests:
     make sim-function
     make test
 
-Each target installs the Python packages from `requirements.txt`, compiles the
-sequencer for d_cosim and draws every layout under `layout/` first, so nothing
-has to be set up by hand. `make all` does only those three steps.
+Each target installs the Python packages from `requirements.txt` into a
+virtual environment under `build/venv`, made with the first `python3` on your
+PATH, compiles the sequencer for d_cosim and draws every layout under `layout/`
+first, so nothing has to be set up by hand. `make all` does only those three
+steps. Every Python step of the Makefile runs from that environment, and so do
+the command benches that `signoff` starts from `make`.
 
 Run the typical benches behind the datasheet's figures and redraw them into
 `doc/figures/`:
@@ -121,19 +141,27 @@ Run the typical benches behind the datasheet's figures and redraw them into
 
 Fill the datasheet's electrical characteristics from a sign-off run's values:
 
-    python3 scripts/datasheet_table.py build/signoff/dac10/spec/values.csv build/signoff/ladder_array/spec/values.csv --config signoff/dac10.toml --config signoff/ladder_array.toml --command "make signoff" --commit $(git rev-parse --short HEAD)
+    configs="dac10 ladder_array vs_replica vs_ota buffer trim_dac switch_driver bias test_mux"
+    build/venv/bin/python scripts/datasheet_table.py $(for c in $configs; do echo build/signoff/$c/spec/values.csv; done) $(for c in $configs; do echo --config signoff/$c.toml; done) --command "make signoff" --commit $(git rev-parse --short HEAD)
 
-Draw every block under `layout/` and print the ladder array's wiring table
-(the GDS files go to `build/layout/`):
+Draw every block under `layout/` and print the ladder array's wiring table,
+with its rail paths, and the other blocks' wiring checks (the GDS files and the
+tables `ladder_wiring.csv` and `ladder_rails.csv` go to `build/layout/`):
 
     make layout
 
-Run the whole sign-off, as CI does:
+Run the whole sign-off, as CI does (see Sign-off below):
 
     make signoff
 
-While you work on one block, run one bench at one corner, for example
-`signoff sim signoff/dac10.toml carry --corner ss_cold`.
+While you work on one block, run one bench at one corner from the project's
+environment, for example:
+
+    . build/venv/bin/activate
+    signoff sim signoff/dac10.toml carry --corner ss_cold
+
+The environment matters for the linearity and agreement benches, which are
+Python commands that need numpy and scipy.
 
 Run the long sweeps outside CI, 200 mismatch samples of the model at ff_hot
 and the transistor core at every code at tt (about two hours), into the tables
@@ -148,12 +176,40 @@ temperature and process ranges, outside CI. The tables go to
 
     make crossings
 
+## Sign-off
+
+`make signoff` runs `signoff run` on every configuration in `signoff/` side by
+side: dac10 first with the whole machine, and the drawn blocks' own
+configurations at a lower priority on the cores it leaves idle. It prints
+each configuration's output whole, then its wall and CPU seconds, and fails at
+the end when any configuration failed. On 8 cores the CI run at commit
+7829b01 took 1551 s from start to end, against 3250 s to 3566 s before the
+long benches were shortened.
+
+| Configuration | Kind | Wall seconds | CPU seconds |
+|---|---|---|---|
+| dac10 | models, every locked row | 1515 | 10248 |
+| ladder_array | analog | 679 | 179 |
+| trim_dac | analog | 1360 | 529 |
+| vs_ota | analog | 90 | 50 |
+| buffer | analog | 33 | 34 |
+| vs_replica | analog | 21 | 24 |
+| switch_driver | analog | 17 | 18 |
+| bias | analog | 14 | 11 |
+| test_mux | analog | 12 | 7 |
+
+The drawn blocks' wall times are long against their CPU time because they wait
+for cores at the lower priority. The bias mirror's power-down fault now reruns a
+20 us bench with EN low from the start, and the settling bench steps at 20 us
+instead of 40 us, with a check that every level has settled before it ends.
+The CPU time of each bench is in doc/notes/ci-time.md.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file, with dac_core and dac10 above the leaf blocks |
-| layout/ | Magic Tcl scripts, one a drawn block |
+| layout/ | Magic Tcl scripts, one a drawn block, and their shared drawing, routing and wiring helpers under layout/lib |
 | model/ | Error-and-noise model: the ladder's nodal equations, the buffer and trim, the rung metal over temperature, output noise, DNL and INL |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a figure group |

@@ -83,7 +83,7 @@ sets EN.
 |---|---|---|---|---|---|
 | Normal | high | low | VREF x CODE / 1024 | open | <!-- value supply_current typ -->277.5 uA<!-- end value --> at code 512, tt |
 | Test | high | high | follows the carry sequence | ladder tap | about the same as normal |
-| Power-down | low | any | pulled to AVSS | open | at most <!-- value powerdown_current max -->0.0285 uA<!-- end value --> |
+| Power-down | low | any | pulled to AVSS | open | at most <!-- value powerdown_current max -->0.02852 uA<!-- end value --> |
 
 In power-down the sequencer is held in reset and the ladder is driven to code
 0, the bias mirror turns every output current off, the buffer and trim DAC
@@ -95,12 +95,12 @@ and is not counted in the power-down current.
 
 | Power-down figure | Limit | Worst over the five corners | Source |
 |---|---|---|---|
-| AVDD and VREF current with EN low at code 512, IBIAS excluded | at most 1 uA | <!-- value powerdown_current worst -->0.0285 uA (ff_hot)<!-- end value --> | extracted |
+| AVDD and VREF current with EN low at code 512, IBIAS excluded | at most 1 uA | <!-- value powerdown_current worst -->0.02852 uA (ff_hot)<!-- end value --> | extracted |
 | Sequencer leakage at ff_100C_1v95, from the flow's power report (not in the figure above) | quoted | <!-- value sequencer_leakage typ -->671.8 nA<!-- end value --> | logic |
-| Wake-up after 100 us of power-down, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_512 worst -->6.403 us (sf_cold)<!-- end value --> | extracted |
-| Wake-up after 100 us of power-down, code 86, to 0.5 LSB | at most 10 us | <!-- value wakeup_86 worst -->6.383 us (sf_cold)<!-- end value --> | extracted |
-| Wake-up with VS starting at 0 V, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_vs_zero worst -->6.39 us (sf_cold)<!-- end value --> | extracted |
-| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF | at most 50 mV | <!-- value powerup_vout worst -->11.51 mV (ss_cold)<!-- end value --> | extracted |
+| Wake-up after 100 us of power-down, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_512 worst -->6.425 us (sf_cold)<!-- end value --> | extracted |
+| Wake-up after 100 us of power-down, code 86, to 0.5 LSB | at most 10 us | <!-- value wakeup_86 worst -->6.403 us (sf_cold)<!-- end value --> | extracted |
+| Wake-up with VS starting at 0 V, code 512, to 0.5 LSB | at most 10 us | <!-- value wakeup_vs_zero worst -->6.408 us (sf_cold)<!-- end value --> | extracted |
+| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF | at most 50 mV | <!-- value powerup_vout worst -->11.52 mV (ss_cold)<!-- end value --> | extracted |
 
 The power-down current is mostly the off leakage of the eleven switch drivers.
 The sequencer is simulated in d_cosim, which has no supply current, so its
@@ -121,9 +121,9 @@ reference appears one to one at the output.
 
 The plot comes from the function bench at tt, which powers the macro up from
 zero and then steps through codes 86, 128, 511, 512 and 938, untrimmed and
-without mismatch. The drawn blocks are simulated as extracted from their
-layouts, with the bias mirror, switch drivers and test mux as schematics
-(`signoff sim signoff/dac10.toml function --corner tt`, commit 9d90bae).
+without mismatch. Every drawn block is simulated as extracted from its
+layout (the function bench at tt of `make signoff`, the CI run at commit
+7829b01).
 
 ## Electrical characteristics
 
@@ -135,7 +135,7 @@ mismatch samples. The source column says how each figure was made.
 | Source | Meaning |
 |---|---|
 | model | The numpy ladder model, with every leg, rung and switch resistance solved from operating points of the extracted ladder array in each mismatch sample |
-| extracted | Transistor simulation with every drawn block (ladder array, replica, VS amplifier, buffer, trim DAC) extracted from its layout (capacitance only) and the bias mirror, switch drivers and test mux as schematics |
+| extracted | Transistor simulation with every drawn block (ladder array, replica, VS amplifier, buffer, trim DAC, switch drivers, bias mirror, test mux) extracted from its layout (capacitance only), and the sequencer in d_cosim |
 | schematic | Transistor simulation of the schematics, with estimated wire loads between the blocks |
 | logic | Icarus simulation of the sequencer, or the routed sequencer from the stock OpenROAD flow |
 
@@ -147,21 +147,21 @@ A row that says "not run" has no figure in the run that made the table.
 |---|---|---|---|---|---|---|---|---|
 | Output error at sampled codes from power-up, untrimmed, mismatch off, typical | ≤ 4 | 0.6611 | 0.6611 | 0.6611 | LSB | extracted | tt (0.6611) | tt |
 | Output error at sampled codes from power-up, untrimmed, mismatch off | ≤ 4 | 0.6611 | 0.6611 | 0.8804 | LSB | extracted | sf_cold (0.8804) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.04982 | 0.1179 | 0.2729 | LSB | model | sf_cold sample 1 (0.2729) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| DNL stretch goal, model | ≤ 0.5, goal | 0.04982 | 0.1179 | 0.2729 | LSB | model | sf_cold sample 1 (0.2729) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.06059 | 0.09967 | 0.1781 | LSB | model | sf_cold sample 1 (0.1781) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | 0.00356 | 0.00635 | 0.02975 | LSB | model | sf_cold sample 1 (0.02975) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples), sf_cold (5 samples), fs_cold (5 samples) |
+| DNL, largest magnitude over all codes, model | ≤ 0.9 | 0.03843 | 0.09345 | 0.2882 | LSB | model | ff_hot sample 16 (0.2882) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| DNL stretch goal, model | ≤ 0.5, goal | 0.03843 | 0.09345 | 0.2882 | LSB | model | ff_hot sample 16 (0.2882) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| INL, endpoint fit over 0.1 V to 1.1 V, largest magnitude, model | ≤ 1.5 | 0.05929 | 0.1018 | 0.2255 | LSB | model | ff_hot sample 16 (0.2255) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Model against transistors, INL at sampled codes, largest difference | ≤ 0.2 | 0.00409 | 0.00448 | 0.04044 | LSB | model | sf_cold sample 4 (0.04044) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples), sf_cold (5 samples), fs_cold (5 samples) |
 | Switch-resistance error at the 511 to 512 carry, mismatch off | −0.2 to 0.2 | −0.04891 | 0.02271 | 0.03811 | LSB | extracted | sf_cold (−0.04891) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.427 | 0.05056 | 0.1632 | LSB | extracted | sf_cold sample 3 (−0.427) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
-| Offset at code 128 before trim, quoted | quoted | −3.605 | −1.544 | 0.2005 | LSB | extracted | sf_cold sample 3 (−3.605) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
-| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.149 | 1.149 | 1.149 | mV | extracted | tt, sigma of 30 samples (1.149) | tt, sigma of 30 samples |
+| Offset at code 128 after trim, trim chosen at 27 C and 1.8 V | −2 to 2 | −0.3985 | −0.00312 | 0.2267 | LSB | extracted | sf_cold sample 4 (−0.3985) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
+| Offset at code 128 before trim, quoted | quoted | −2.546 | −0.7672 | 3.395 | LSB | extracted | sf_cold sample 6 (3.395) | tt (10 samples), ss_cold (10 samples), ff_hot (10 samples), sf_cold (10 samples), fs_cold (10 samples) |
+| Buffer input offset before trim, one sigma | ≤ 2.3 (sigma) | 1.452 | 1.452 | 1.452 | mV | extracted | tt, sigma of 30 samples (1.452) | tt, sigma of 30 samples |
 | Output shift from trim code 0 to 127, at the trim conditions | ≥ 31.75 | 32.83 | 38.37 | 43.51 | LSB | extracted | ff_hot temp=27 vdd=1.8 (32.83) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3656 | 0.417 | 0.417 | us | extracted | tt (0.417) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Settling stretch goal | ≤ 1, goal | 0.3656 | 0.417 | 0.417 | us | extracted | tt (0.417) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 0.1 V to 1.1 V settles to 0.5 LSB | ≤ 2 | 0.3661 | 0.4178 | 0.4178 | us | extracted | tt (0.4178) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Settling stretch goal | ≤ 1, goal | 0.3661 | 0.4178 | 0.4178 | us | extracted | tt (0.4178) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | AVDD and VREF current at code 512, load current excluded | ≤ 350 | 277.5 | 277.5 | 277.5 | uA | extracted | tt (277.5) | tt |
 | Test-mode carry steps against a static sweep at the same codes | ≤ 0.2 | 0.001365 | 0.001365 | 0.001365 | LSB | extracted | tt (0.001365) | tt |
 | Replica-loop OTA open-loop DC gain | ≥ 70 | 93.25 | not run | 93.25 | dB | extracted | ss_cold (93.25) | ss_cold |
-| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 71.16 | 86 | 87.79 | deg | extracted | sf_cold (71.16) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Replica loop phase margin with its decoupling capacitor | ≥ 45 | 71.07 | 85.98 | 87.78 | deg | extracted | sf_cold (71.07) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Output buffer phase margin into 10 pF and 5 kOhm | ≥ 45 | 60.2 | 61.95 | 63.8 | deg | extracted | ff_hot (60.2) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Reset test in Icarus, outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
@@ -170,31 +170,38 @@ A row that says "not run" has no figure in the run that made the table.
 | Sequencer routed by the stock flow, violations after routing | ≤ 0 | 0 | 0 | 0 |  | logic | tt (0) | tt |
 | Replica-loop OTA gain at every corner, so that the loop gain stays at 20 dB or more | ≥ 85 | 93.15 | 93.33 | 93.36 | dB | extracted | fs_cold (93.15) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | VS rail, at least 0.75 V for the gate inverters and at most AVDD | 0.75 to 1.98 | 0.8326 | 0.9874 | 1.088 | V | extracted | sf_cold (0.8326) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.3655 | 0.4412 | 0.4444 | us | extracted | ss_cold (0.4444) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Step from 1.1 V to 0.1 V settles to 0.5 LSB, printed | ≤ 2, goal | 0.3662 | 0.4416 | 0.4453 | us | extracted | ss_cold (0.4453) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | VOUT/2 - TEST_OUT against the buffer's own input offset in test mode | ≤ 0.1 | 0.0241 | 0.0241 | 0.0241 | mV | extracted | tt (0.0241) | tt |
 | TEST_OUT against the ideal ladder tap under the tester's load, in LSB of the tap (VREF/2048) | ≤ 0.5 | 0.311 | 0.311 | 0.311 | LSB | extracted | tt (0.311) | tt |
-| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 1.983 | 2.305 | 3.048 | ns | extracted | ff_hot (1.983) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 2.047 | 2.48 | 3.758 | ns | extracted | ff_hot (2.047) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Break-before-make gap of a switch driver as its bit turns on, GN falling to GP falling | 1 to 5 | 1.914 | 2.345 | 3.417 | ns | extracted | ff_hot (1.914) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Break-before-make gap of a switch driver as its bit turns off, GP rising to GN rising | 1 to 5 | 1.94 | 2.435 | 3.859 | ns | extracted | ff_hot (1.94) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Buffer open-loop DC gain into 5 kOhm, worst of 0.1 V and 1.1 V out | ≥ 75 | 78.28 | 80.99 | 81.01 | dB | extracted | sf_cold (78.28) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| AVDD and VREF current with EN low at code 512, IBIAS source excluded, averaged over the last 50 us of 100 us of power-down | ≤ 1 | 0.001867 | 0.00243 | 0.0285 | uA | extracted | ff_hot (0.0285) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| EN rising after 100 us of power-down from a settled run at code 512, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.682 | 5.437 | 6.403 | us | extracted | sf_cold (6.403) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| EN rising after 100 us of power-down from a settled run at code 86, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.693 | 5.405 | 6.383 | us | extracted | sf_cold (6.383) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| EN rising at code 512 with VS starting at 0 V, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.65 | 5.418 | 6.39 | us | extracted | sf_cold (6.39) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF and no resistor | ≤ 50 | 9.06 | 10.5 | 11.51 | mV | extracted | ss_cold (11.51) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| AVDD and VREF current with EN low at code 512, IBIAS source excluded, averaged over the last 50 us of 100 us of power-down | ≤ 1 | 0.001874 | 0.002442 | 0.02852 | uA | extracted | ff_hot (0.02852) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| AVDD and VREF current with EN low from the start at code 512, IBIAS source excluded, averaged from 10 us to 20 us | ≤ 1 | 0.001176 | 0.001627 | 0.01401 | uA | extracted | ff_hot (0.01401) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising after 100 us of power-down from a settled run at code 512, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.696 | 5.454 | 6.425 | us | extracted | sf_cold (6.425) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising after 100 us of power-down from a settled run at code 86, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.705 | 5.421 | 6.403 | us | extracted | sf_cold (6.403) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| EN rising at code 512 with VS starting at 0 V, to VOUT within 0.5 LSB of its settled value | ≤ 10 | 4.664 | 5.437 | 6.408 | us | extracted | sf_cold (6.408) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Highest VOUT while AVDD ramps from 0 in 10 us with EN low, 10 pF and no resistor | ≤ 50 | 9.06 | 10.51 | 11.52 | mV | extracted | ss_cold (11.52) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
 | Sequencer leakage current at ff_100C_1v95 from the flow's power report on the routed design, quoted beside the power-down current, which d_cosim cannot include | quoted | 671.8 | 671.8 | 671.8 | nA | logic | tt (671.8) | tt |
-| DNL with mismatch off at every corner, from switch resistance, wiring and the VREF source alone, model | ≤ 0.9 | 0.02795 | 0.03276 | 0.04391 | LSB | model | ff_hot (0.04391) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
-| Output noise from 1 Hz to 100 MHz at code 512, estimate from .noise on the buffer and trim DAC driven from the ladder's resistance, model | quoted | 0.1945 | 0.2188 | 0.2349 | LSB | model | ff_hot sample 1 (0.2349) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8221 | 0.9826 | 1.181 | V | extracted | sf_cold sample 8 (0.8221) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.5967 | 0.8174 | 0.9403 | V | extracted | fs_cold sample 12 (0.5967) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 45.51 | 55.72 | 70.61 | dB | extracted | ff_hot sample 12 (45.51) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
-| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 69.69 | 85.88 | 88.78 | deg | extracted | sf_cold sample 8 (69.69) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| DNL with mismatch off at every corner, from switch resistance, wiring and the VREF source alone, model | ≤ 0.9 | 0.0285 | 0.03415 | 0.04543 | LSB | model | sf_cold (0.04543) | tt, ss_cold, ff_hot, sf_cold, fs_cold |
+| Output noise from 1 Hz to 100 MHz at code 512, estimate from .noise on the buffer and trim DAC driven from the ladder's resistance, model | quoted | 0.1966 | 0.2202 | 0.2351 | LSB | model | ff_hot sample 8 (0.2351) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| VS in every mismatch sample, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8229 | 0.9879 | 1.191 | V | extracted | sf_cold sample 19 (0.8229) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| AVDD - VS in every mismatch sample, so that the loop regulates below the rail | ≥ 0.1 | 0.5927 | 0.8121 | 0.9731 | V | extracted | fs_cold sample 10 (0.5927) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop gain at low frequency in every mismatch sample | ≥ 20 | 45.2 | 55.63 | 71.39 | dB | extracted | ff_hot sample 10 (45.2) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
+| Replica loop phase margin with its decoupling capacitor in every mismatch sample | ≥ 45 | 68.1 | 85.91 | 88.82 | deg | extracted | sf_cold sample 19 (68.1) | tt (20 samples), ss_cold (20 samples), ff_hot (20 samples), sf_cold (20 samples), fs_cold (20 samples) |
 | Step error at the 511 to 512 carry at TAP, in LSB of the tap, with the array's gates driven from fixed levels (VS at 1.0 V) | −0.2 to 0.2 | −0.006462 | 0.02424 | 0.03449 | LSB | extracted | ff_hot (0.03449) | tt, ss_cold, ff_hot |
-| HALF against VREF/2 with mismatch off, from the divider switches and the drawn wiring, so that it stays a tenth of the loop's input-error budget (0.3 mV sigma) | −0.03 to 0.03 | −0.00412 | 0.003049 | 0.003049 | mV | extracted | ss_cold (−0.00412) | tt, ss_cold, ff_hot |
-| Open-loop DC gain of the amplifier alone, closed at DC by a replica-like slope, so that the loop gain stays at 20 dB or more in every mismatch sample | ≥ 85 | 93.12 | 93.36 | 93.39 | dB | extracted | ss_cold (93.12) | tt, ss_cold, ff_hot |
+| HALF against VREF/2 with mismatch off, from the divider switches and the drawn wiring, so that it stays a tenth of the loop's input-error budget (0.3 mV sigma) | −0.03 to 0.03 | −0.0119 | −0.005552 | −0.005552 | mV | extracted | ss_cold (−0.0119) | tt, ss_cold, ff_hot |
+| VS in every mismatch sample with the replica extracted with resistance and the loop closed by the amplifier, at least 0.75 V for the gate inverters | ≥ 0.75 | 0.8973 | 0.9258 | 0.9981 | V | extracted | ss_cold sample 2 (0.8973) | tt (5 samples), ss_cold (5 samples), ff_hot (5 samples) |
+| Drawn area of the replica and divider, so that the block fits its place beside the ladder array | ≤ 1.2e+05 | 9.874e+04 | 9.874e+04 | 9.874e+04 | um2 | layout | the bounding box of vs_replica (9.874e+04) | layout |
+| Open-loop DC gain of the amplifier alone, closed at DC by a replica-like slope, so that the loop gain stays at 20 dB or more in every mismatch sample | ≥ 85 | 93.07 | 93.32 | 93.36 | dB | extracted | ss_cold (93.07) | tt, ss_cold, ff_hot |
+| Drawn area of the amplifier with its Miller and decoupling capacitors, so that the block fits its place beside the ladder array | ≤ 1.2e+05 | 1.083e+05 | 1.083e+05 | 1.083e+05 | um2 | layout | the bounding box of vs_ota (1.083e+05) | layout |
 | Open-loop DC gain of the drawn buffer into 10 pF and 5 kOhm, worst of 0.1 V and 1.1 V out, fed from 5 uA and 10 kOhm | ≥ 75 | 76.81 | 79.2 | 79.2 | dB | extracted | ss_cold (76.81) | tt, ss_cold, ff_hot |
 | Smallest step of the TAP current over the 127 code changes, as a fraction of the mean step, fed from 1.25 uA with TAP and FB at 0.15 V, so that the trim is monotonic with margin | ≥ 0.5 | 0.9393 | 0.9428 | 0.9462 |  | extracted | ss_cold (0.9393) | tt, ss_cold, ff_hot |
+| Break-before-make gaps of one driver into one switch's gates, GN falling to GP falling as the bit turns on and GP rising to GN rising as it turns off, each judged | 1 to 5 | 1.986 | 2.515 | 4.157 | ns | extracted | ss_cold (4.157) | tt, ss_cold, ff_hot |
+| Each output's current against its ideal ratio to the 5 uA IBIAS (1, 1/2 and 1/4), into the input diodes of the buffer, VS amplifier and trim DAC, each judged | −5 to 5 | −0.7322 | 0.6239 | 1.496 | % | extracted | ff_hot (1.496) | tt, ss_cold, ff_hot |
+| Highest on-resistance from TAP to TEST_OUT with TAP from 0.05 V to 0.55 V, fed through the ladder's 10 kOhm into the tester's 10 MOhm and 20 pF | ≤ 2000 | 621.3 | 712.6 | 993.5 | ohm | extracted | ss_cold (993.5) | tt, ss_cold, ff_hot |
 
-Generated by scripts/datasheet_table.py from `make signoff (CI run, .ci/run in a fresh clone)` at commit b25dabe. Typ is the tt value, or the median of the tt samples.
+Generated by scripts/datasheet_table.py from `make signoff (CI run, .ci/run in a fresh clone)` at commit 7829b01. Typ is the tt value, or the median of the tt samples.
 
 <!-- electrical characteristics: end -->
 
@@ -204,28 +211,35 @@ DNL and INL are shown on the model, because a transistor sweep of all 1024
 codes at every corner and mismatch sample takes far longer than a sign-off run.
 The linearity bench simulates the ladder with its drivers and the VS loop at a
 few codes in each mismatch sample, solves every leg, rung and switch resistance
-from the probed ladder nodes, adds the drawn wiring, and then solves all 1024
-codes. INL uses an endpoint fit over codes 86 to 938.
+from the probed ladder nodes, adds the drawn wiring of every path and the
+VREF and VSS plates as resistor networks, and then solves all 1024 codes. INL
+uses an endpoint fit over codes 86 to 938.
 
 ![DNL and INL of the worst sample](figures/linearity_worst.png)
 
 The largest DNL over the samples and corners of the run behind the
-electrical characteristics is <!-- value dnl worst -->0.2729 LSB (sf_cold sample 1)<!-- end value -->,
-and the largest INL is <!-- value inl worst -->0.1781 LSB (sf_cold sample 1)<!-- end value -->.
+electrical characteristics is <!-- value dnl worst -->0.2882 LSB (ff_hot sample 16)<!-- end value -->,
+and the largest INL is <!-- value inl worst -->0.2255 LSB (ff_hot sample 16)<!-- end value -->.
 The plot shows the worst of the 105 linearity runs of that sign-off run
-(`make signoff`, the CI run at commit b25dabe), drawn by
-scripts/plot_linearity.py. In this sample the 255 to 256 carry sets both the
-DNL and the INL. With the larger MSB legs the 511 to 512 carry no longer
-leads. A longer run of 200 mismatch samples at ff_hot on the model
-gave a worst DNL of 0.350 LSB and a worst INL of 0.225 LSB, with no sample
-over 0.5 LSB (`make sweep-dnl` on the array of commit adf2b14, extracted,
-whose table is committed with the long sweeps). The MSB leg, the MSB-1 leg
-and the rung from node 8 to TAP are drawn at four times the area of the other
-legs, which halves their mismatch, because these three resistors set the 511
-to 512 carry. With unit legs the same sweep gave 0.709 LSB.
+(`make signoff`, the CI run at commit 7829b01), drawn by
+scripts/plot_linearity.py. In this sample the 767 to 768 carry sets both the
+DNL and the INL. A longer run of 200 mismatch samples at ff_hot on the model
+gave a worst DNL of 0.2945 LSB and a worst INL of 0.2168 LSB, with no sample
+over 0.5 LSB (`make sweep-dnl` at commit d7c47fb, with the rails' networks,
+extracted array, replica loop, buffer and trim DAC and schematic drivers and
+bias, whose table is committed with the long sweeps). The MSB leg, the MSB-1
+leg and the rung from node 8 to TAP are drawn at four times the area of the
+other legs, which halves their mismatch, because these three resistors set the
+511 to 512 carry. With unit legs the same sweep gave 0.709 LSB.
+
+The VREF and VSS plates add at most 0.351 Ohm between a pin and a switch
+source. In the linearity bench at tt they move the 512 carry by −0.0013 LSB,
+the DNL by at most 0.0023 LSB and the INL by at most 0.0032 LSB against the
+same solve without them (model, `signoff sim signoff/dac10.toml linearity
+--corner tt`, three samples).
 
 The model agrees with the transistors on INL at 17 sampled codes within
-<!-- value model_agreement max -->0.02975 LSB<!-- end value -->
+<!-- value model_agreement max -->0.04044 LSB<!-- end value -->
 (specification limit 0.2 LSB).
 A sweep of the transistor core over all 1024 codes at tt in two mismatch
 samples (`make sweep-codes`, extracted ladder array) matched the model within
@@ -243,11 +257,11 @@ temperature coefficient.
 |---|---|---|
 | Trim span, code 0 to 127, at 27 C and 1.8 V | <!-- value trim_span typ -->38.37 LSB<!-- end value --> at tt | schematic |
 | Trim step at tt, fitted over codes 0 to 127 | 0.302 LSB | schematic |
-| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.149 mV<!-- end value --> | schematic |
-| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−3.605 LSB<!-- end value --> | extracted |
-| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->0.2005 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.427 LSB<!-- end value --> | extracted |
-| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.1632 LSB<!-- end value --> | extracted |
+| Buffer input offset before trim, one sigma | <!-- value buffer_offset_sigma typ -->1.452 mV<!-- end value --> | schematic |
+| Offset at code 128 before trim, least | <!-- value offset_untrimmed min -->−2.546 LSB<!-- end value --> | extracted |
+| Offset at code 128 before trim, greatest | <!-- value offset_untrimmed max -->3.395 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, least | <!-- value offset_trimmed min -->−0.3985 LSB<!-- end value --> | extracted |
+| Offset at code 128 after trim, greatest | <!-- value offset_trimmed max -->0.2267 LSB<!-- end value --> | extracted |
 
 The trim span and the offsets come from the run behind the electrical
 characteristics, over all of its corners and mismatch samples.
@@ -273,12 +287,12 @@ supply and temperature.
 ### Settling
 
 A step from code 86 to 938 (0.1 V to 1.1 V) settles to 0.5 LSB within
-<!-- value settling typ -->0.417 us<!-- end value --> at tt, and within
-<!-- value settling worst -->0.417 us (tt)<!-- end value --> at the worst of the runs
+<!-- value settling typ -->0.4178 us<!-- end value --> at tt, and within
+<!-- value settling worst -->0.4178 us (tt)<!-- end value --> at the worst of the runs
 behind the electrical characteristics. The falling step settles within
-<!-- value settling_falling typ -->0.4412 us<!-- end value --> at tt. The plot
-comes from `signoff sim signoff/dac10.toml settling --corner tt`, drawn by
-scripts/plot_settling.py.
+<!-- value settling_falling typ -->0.4416 us<!-- end value --> at tt. The plot
+comes from the settling bench at tt of the same run (`make signoff`, the CI run
+at commit 7829b01), drawn by scripts/plot_settling.py.
 
 ![Settling of the full-scale steps at tt](figures/settling_tt.png)
 
@@ -287,15 +301,15 @@ scripts/plot_settling.py.
 The largest glitch comes at the 511 to 512 carry, where every switch of the
 ladder changes state. VOUT spikes upward for about 0.1 us before it settles on
 the new code. The figures below come from the function bench at tt
-(`signoff sim signoff/dac10.toml function --corner tt` at commit 9d90bae,
-extracted drawn blocks), measured from its VOUT waveform by
+(`make signoff`, the CI run at commit 7829b01, every drawn block
+extracted), measured from its VOUT waveform by
 scripts/plot_glitch.py.
 
 | Parameter at tt | Figure |
 |---|---|
-| Peak excursion beyond the two code levels | +71.7 LSB (84 mV), 7 ns after the code change |
-| Glitch area outside the two code levels | 7.5 nV s |
-| Settled to 0.5 LSB of code 512 | 0.23 us after the code change |
+| Peak excursion beyond the two code levels | +70.5 LSB (83 mV), 8 ns after the code change |
+| Glitch area outside the two code levels | 7.3 nV s |
+| Settled to 0.5 LSB of code 512 | 0.22 us after the code change |
 
 If your application is sensitive to this spike, filter VOUT or ignore it for
 0.3 us after a code change across the major carry.
@@ -305,7 +319,7 @@ If your application is sensitive to this spike, filter VOUT or ignore it for
 ### Power-up
 
 Hold EN low while AVDD comes up. VOUT then stays below
-<!-- value powerup_vout worst -->11.51 mV (ss_cold)<!-- end value --> while AVDD ramps from 0 in 10 us
+<!-- value powerup_vout worst -->11.52 mV (ss_cold)<!-- end value --> while AVDD ramps from 0 in 10 us
 with 10 pF on VOUT (powerup bench, every corner). With EN high during the ramp,
 VOUT is not held low and rises to about 0.3 V at tt before it follows the code
 (function bench), so keep any load that must not see this disconnected, or
@@ -319,15 +333,15 @@ sooner (the wake-up with VS at 0 V in the table of modes).
 
 | VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp with EN high | Figure |
 |---|---|
-| tt | 51.5 us |
-| ss_cold | 15.0 us |
-| ff_hot | 102.0 us |
+| tt | 51.9 us |
+| ss_cold | 14.9 us |
+| ff_hot | 102.3 us |
 | sf_cold | 16.3 us |
-| fs_cold | 27.8 us |
+| fs_cold | 27.1 us |
 
 The figures come from the vs_loop bench (startup_settle_us) in the sign-off
 run behind the electrical characteristics (`make signoff`, the CI run at
-commit b25dabe). The bench holds the extracted replica loop and ladder array
+commit 7829b01). The bench holds the extracted replica loop and ladder array
 and the eleven switch drivers at code 512. ff_hot is the slowest corner.
 
 ## Noise
@@ -342,7 +356,7 @@ lies between 300 kHz and 30 MHz, so a filter after VOUT lowers it.
 
 | Output noise, 1 Hz to 100 MHz, estimate | Minimum | Typical | Maximum | Source |
 |---|---|---|---|---|
-| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->0.1945 LSB<!-- end value --> | <!-- value output_noise typ -->0.2188 LSB<!-- end value --> | <!-- value output_noise max -->0.2349 LSB<!-- end value --> | model, from .noise |
+| In LSB rms (1 LSB = 1.171875 mV) | <!-- value output_noise min -->0.1966 LSB<!-- end value --> | <!-- value output_noise typ -->0.2202 LSB<!-- end value --> | <!-- value output_noise max -->0.2351 LSB<!-- end value --> | model, from .noise |
 
 ## Supply and reference current
 
@@ -455,20 +469,34 @@ to TAP are built of units at four times the area, two strings of eight
 segments in parallel for each half, and share one centroid in the middle of
 the array. The switches sit in a row along one edge with the same
 orientation. Every ladder node, switch node, VREF, VS and TAP is labelled in
-the top cell. The wiring resistance of every leg and rung path is printed by
-`make layout`, and every rung is within 1 Ohm of half its leg.
+the top cell.
+
+Each switch's source stripes land on a metal2 piece of their own, which a via
+stack on each side joins to a metal5 plate: VREF over the PMOS switches and VSS
+over and below the NMOS switches. The VREF and VSS pins are at the centres of
+the plates, so connect the reference and the analog ground there, across the
+plate's height. The shunt returns to the VSS plate through its own strap.
+`make layout` prints the wiring resistance of every leg and rung path, of every
+path from a pin to a switch source (at most 0.351 Ohm against a budget of
+0.5 Ohm) and of the NMOS drain straps, and writes no GDS when a rung is more
+than 1 Ohm from half its leg or a rail path is over budget. The linearity model
+solves the two plates as resistor networks together with the ladder.
 
 ![The drawn analog blocks](figures/drawn_blocks.png)
 
-Four more blocks are drawn, each by a short Magic script under `layout/`, and
+Seven more blocks are drawn, each by a short Magic script under `layout/`, and
 each passes DRC and LVS in a sign-off configuration of its own. The macro's
-benches simulate them as extracted (capacitance only). The bias mirror, the
-switch drivers and the test mux are simulated as schematics.
+benches simulate every drawn block as extracted (capacitance only). The
+switch driver's delay stages are sized for its drawn wiring, so its schematic
+alone gives shorter break-before-make gaps than the drawn cell.
 
 | Block | Size | Matching |
 |---|---|---|
-| ladder_array | 601 um x 531 um | Unit resistors with dummies, larger MSB units in common centroid |
-| vs_replica | 431 um x 500 um | Replica fingers drawn as the ladder's switch fingers with dummies, string and divider halves interdigitated |
-| vs_ota | 430 um x 504 um | Input pair and stacked mirror loads in common centroid, Miller and decoupling capacitors of cap_mim_m3_1 |
+| ladder_array | 601 um x 547 um | Unit resistors with dummies, larger MSB units in common centroid, supply plates on metal5 |
+| vs_replica | 210 um x 469 um | Replica fingers drawn as the ladder's switch fingers with dummies, string and divider halves in common centroid |
+| vs_ota | 337 um x 321 um | Input pair and stacked mirror loads in common centroid, Miller and decoupling capacitors of cap_mim_m3_1 |
 | buffer | 186 um x 266 um | Input pair and folding sinks in common centroid, feedback resistors interdigitated, Cc and Rz beside the output stage |
 | trim_dac | 323 um x 286 um | Unit sources and reference units in one array, binary groups spread about its centre |
+| switch_driver | 19 um x 219 um | One cell a switch, VS, AVDD and VSS rails from edge to edge, GP and GN on the top edge |
+| bias | 161 um x 32 um | Reference diode and the 4 + 4 + 2 + 1 output units in one row about a common centroid, with end dummies |
+| test_mux | 18 um x 18 um | Transmission gate and its inverter |
