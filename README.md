@@ -46,8 +46,9 @@ marked "extracted" below. DNL and INL come from the numpy model with every
 resistance and switch solved from the extracted array in each sample, and with
 the drawn wiring and the array's VREF and VSS plates added as resistor
 networks. The figures come from one run of `make signoff` (the CI run, `.ci/run`
-in a fresh clone) at commit 7829b01, at the five corners tt, ss_cold, ff_hot,
-sf_cold and fs_cold. Worst is the worst corner or sample. The datasheet lists
+in a fresh clone) at commit 6bb4ed6, at the five corners tt, ss_cold, ff_hot,
+sf_cold and fs_cold. An earlier CI run at commit 7829b01 gave the same value
+for every row. Worst is the worst corner or sample. The datasheet lists
 every row.
 
 | Row | Limit | Worst | Where | Source |
@@ -183,19 +184,20 @@ side: dac10 first with the whole machine, and the drawn blocks' own
 configurations at a lower priority on the cores it leaves idle. It prints
 each configuration's output whole, then its wall and CPU seconds, and fails at
 the end when any configuration failed. On 8 cores the CI run at commit
-7829b01 took 1551 s from start to end, against 3250 s to 3566 s before the
-long benches were shortened.
+6bb4ed6 took 1990 s from start to end, and the one at 7829b01 took 1551 s,
+against 3250 s to 3566 s before the long benches were shortened. The table
+gives the run at 6bb4ed6.
 
 | Configuration | Kind | Wall seconds | CPU seconds |
 |---|---|---|---|
-| dac10 | models, every locked row | 1515 | 10248 |
-| ladder_array | analog | 679 | 179 |
-| trim_dac | analog | 1360 | 529 |
-| vs_ota | analog | 90 | 50 |
+| dac10 | models, every locked row | 1955 | 13546 |
+| ladder_array | analog | 824 | 208 |
+| trim_dac | analog | 1773 | 642 |
+| vs_ota | analog | 88 | 52 |
 | buffer | analog | 33 | 34 |
-| vs_replica | analog | 21 | 24 |
-| switch_driver | analog | 17 | 18 |
-| bias | analog | 14 | 11 |
+| vs_replica | analog | 21 | 25 |
+| switch_driver | analog | 18 | 19 |
+| bias | analog | 16 | 11 |
 | test_mux | analog | 12 | 7 |
 
 The drawn blocks' wall times are long against their CPU time because they wait
