@@ -71,20 +71,13 @@ load ladder_array
 snap internal
 
 # Read back the cell outlines
-proc outline {cell} {
-    place $cell 0 0
-    set size [box size]
-    delete
-    select clear
-    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
-}
-lassign [outline $segment_cell] width_check segment_height
+lassign [cell_size $segment_cell] width_check segment_height
 if {abs($width_check - $segment_width) > 0.01} {
     error "segment cell is $width_check um wide, expected $segment_width"
 }
-lassign [outline $pmos_cell] pmos_outline_x pmos_outline_y
-lassign [outline $nmos_cell] nmos_outline_x nmos_outline_y
-lassign [outline $rung_metal_cell] rung_metal_outline_x rung_metal_outline_y
+lassign [cell_size $pmos_cell] pmos_outline_x pmos_outline_y
+lassign [cell_size $nmos_cell] nmos_outline_x nmos_outline_y
+lassign [cell_size $rung_metal_cell] rung_metal_outline_x rung_metal_outline_y
 set row_pitch [expr {$segment_height + $row_gap}]
 puts "segment $segment_width x $segment_height um, row pitch $row_pitch um"
 puts "pmos $pmos_outline_x x $pmos_outline_y um, nmos $nmos_outline_x x $nmos_outline_y um"

@@ -38,7 +38,7 @@ dict for {key size} $sizes {
         set cell [mos_cell $type $w $l $nf $ring_metal]
     }
     dict set cells $key $cell
-    dict set outlines $key [outline $cell]
+    dict set outlines $key [cell_size $cell]
 }
 
 # Rows, bottom to top: key, nets per stripe, gate, body (tie to the first

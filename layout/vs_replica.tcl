@@ -52,10 +52,10 @@ start_cell vs_replica
 
 set outlines [dict create]
 dict for {key cell} $cells {
-    dict set outlines $key [outline $cell]
+    dict set outlines $key [cell_size $cell]
 }
-lassign [outline $string_cell] check string_height
-lassign [outline $divider_cell] check divider_height
+lassign [cell_size $string_cell] check string_height
+lassign [cell_size $divider_cell] check divider_height
 
 proc column_x {x0 column} {
     global column_pitch segment_width

@@ -12,15 +12,6 @@ proc start_cell {name} {
     snap internal
 }
 
-# Read back a generated cell's outline in um
-proc outline {cell} {
-    place $cell 0 0
-    set size [box size]
-    delete
-    select clear
-    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
-}
-
 # Generate a MOSFET with its guard ring, gate contacts top and bottom
 proc mos_cell {type w l nf {ring_metal 0}} {
     set via_left [expr {$ring_metal ? 100 : 0}]

@@ -24,3 +24,12 @@ proc mark {name layer x1 y1 x2 y2 {is_port 0}} {
     }
     select clear
 }
+
+# Read back a generated cell's outline in um
+proc cell_size {cell} {
+    place $cell 0 0
+    set size [box size]
+    delete
+    select clear
+    return [list [expr {[lindex $size 0] * 0.005}] [expr {[lindex $size 1] * 0.005}]]
+}

@@ -7,6 +7,23 @@ if {![info exists places]} {
     set places {}
 }
 
+# First place on the 50 nm steps from x1 to x2 that keeps 1 um from every taken place
+proc first_free {x1 x2 taken} {
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.05}]} {
+        set free 1
+        foreach other $taken {
+            if {abs($other - $x) < 1.0} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return $x
+        }
+    }
+    return ""
+}
+
 # Place the rows, heights first
 set row_x [dict create]
 set row_height {}
@@ -62,20 +79,13 @@ for {set k 0} {$k < $row_count} {incr k} {
                 set x1 [expr {($x1 + $x2) / 2.0}]
                 set x2 $x1
             }
-            set chosen ""
-            for {set x $x1} {$x <= $x2 + 0.001} {set x [expr {$x + 0.05}]} {
-                set free 1
-                foreach other [dict get $stubs $channel] {
-                    if {[lindex $other 4] eq $layer && abs([lindex $other 1] - $x) < 1.0} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} {
-                    set chosen $x
-                    break
+            set taken {}
+            foreach other [dict get $stubs $channel] {
+                if {[lindex $other 4] eq $layer} {
+                    lappend taken [lindex $other 1]
                 }
             }
+            set chosen [first_free $x1 [expr {$x2 + 0.001}] $taken]
             if {$chosen eq ""} {
                 error "no room for the stub of $name ($net) in channel $channel"
             }

@@ -59,20 +59,7 @@ set trunk_nets [lsort [dict keys [dict filter $net_channels script {net list} {
 set trunk_x [dict create]
 set taken {}
 foreach net $trunk_nets {
-    set chosen ""
-    for {set x [expr {$left_edge + 0.5}]} {$x <= $right_edge - 0.5} {set x [expr {$x + 0.05}]} {
-        set free 1
-        foreach other [concat $metal4_x $taken] {
-            if {abs($other - $x) < 1.0} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {
-            set chosen $x
-            break
-        }
-    }
+    set chosen [first_free [expr {$left_edge + 0.5}] [expr {$right_edge - 0.5}] [concat $metal4_x $taken]]
     if {$chosen eq ""} {
         error "no room for the trunk of $net"
     }
