@@ -11,6 +11,7 @@ the power-down mode, the larger MSB legs and the drawn blocks added P1 to P4,
 and a run of the signed-off macro in a fresh clone added R5 and R6. A reading
 of the plan for the whole macro, with the drawn core it builds on, added M1 to
 M4, and a run of the four drawn blocks in a fresh clone added R7 and R8.
+Runs of the extracted macro's power-up added D1.
 Each row below gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it. A covering run that does not
 exist yet is marked pending, and stands in ``signoff/pending`` too.
@@ -338,3 +339,9 @@ exist yet is marked pending, and stands in ``signoff/pending`` too.
        which every Python step of the Makefile and every command bench runs.
      - ``make sim-function`` and ``make test`` on a fresh clone with
        /usr/bin/python3 first on PATH and an empty HOME; .ci/run
+   * - D1
+     - The datasheet put VOUT's peak during a ramp with EN high at 0.3 V,
+       and its VS settling times omitted their bias timing.
+     - minor
+     - Both statements now name what holds.
+     - the function plot at tt; the vs_loop bench

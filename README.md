@@ -117,9 +117,11 @@ lists every row.
 The macro's power-down current at ss_cold comes from 13 hold-repair delay
 cells of the sequencer, whose 0.42 um by 0.5 um pfet_01v8_hvt falls in a model
 bin that ngspice's own BSIM4 check rejects at the ss corner
-(doc/notes/macro-powerdown-hvt-model.md). VS settles within 10 mV of its
-operating point 52 us after power-up at tt and 102 us at ff_hot, the slowest
-corner (vs_loop bench).
+(doc/notes/macro-powerdown-hvt-model.md). With the replica loop's bias
+current applied from 5 us to 15 us into a 10 us supply ramp, VS settles within
+10 mV of its operating point 52 us after the ramp starts at tt and 102 us at
+ff_hot, the slowest corner (vs_loop bench). With IBIAS present while AVDD
+rises, VS settles later.
 
 The array's wiring table, printed by `make layout`, lists every leg and rung
 path, every path from the VREF or VSS pin to a switch source, and the NMOS

@@ -334,9 +334,12 @@ If your application is sensitive to this spike, filter VOUT or ignore it for
 Hold EN low while AVDD comes up. VOUT then stays below
 <!-- value powerup_vout worst -->11.57 mV (ss_cold)<!-- end value --> while AVDD ramps from 0 in 10 us
 with 10 pF on VOUT (powerup bench, every corner). With EN high during the ramp,
-VOUT is not held low and rises to about 0.3 V at tt before it follows the code
-(function bench), so keep any load that must not see this disconnected, or
-keep EN low, until AVDD is up.
+VOUT is not held low. Until the replica loop has raised VS, every ground switch
+is open and the legs of the set bits pull the tap toward VREF, so VOUT can rise
+well above the code's level, the more the higher the code, and returns to the
+code once VS is up. The plot of the function bench at tt under Transfer
+function shows this hump at code 86, about 8 us into the ramp. Keep any load
+that must not see it disconnected, or keep EN low, until AVDD is up.
 
 After AVDD, VREF and IBIAS are up and EN rises for the first time, the replica
 loop has to charge the VS decoupling capacitor before the ground switches
@@ -344,7 +347,7 @@ match the VREF switches. Wait for the time below before you rely on the
 output's linearity. Code 512 barely depends on VS, so VOUT itself settles far
 sooner (the wake-up with VS at 0 V in the table of modes).
 
-| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp with EN high | Figure |
+| VS settled within 10 mV of its operating point, from the start of a 10 us supply ramp with EN high, bias current applied from 5 us to 15 us | Figure |
 |---|---|
 | tt | 51.9 us |
 | ss_cold | 14.9 us |
@@ -355,7 +358,10 @@ sooner (the wake-up with VS at 0 V in the table of modes).
 The figures come from the vs_loop bench (startup_settle_us) in the sign-off
 run behind the electrical characteristics (`make signoff`, the CI run at
 commit 7829b01). The bench holds the extracted replica loop and ladder array
-and the eleven switch drivers at code 512. ff_hot is the slowest corner.
+and the eleven switch drivers at code 512, and feeds the VS amplifier its
+bias current ramped from zero at 5 us to full at 15 us. ff_hot is the
+slowest corner. With IBIAS present while AVDD rises, VS settles later than
+the table gives; that case has no figure here.
 
 ## Noise
 
